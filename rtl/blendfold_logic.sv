@@ -1,0 +1,78 @@
+// blendfold encoder and ready logic
+
+module blendfold_logic (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        bias_good,
+    input  logic [15:0] fine,
+    input  logic [2:0]  coarse,
+    output logic [5:0]  code,
+    output logic        ready
+);
+
+    logic [4:0] edges;
+    logic [1:0] bias_sync;
+    logic       live_n;
+    logic [4:0] ones;
+    logic [1:0] coarse_ones;
+    logic [4:0] position;
+    logic signed [7:0] msb_numerator;
+    logic signed [2:0] msb;
+    logic [5:0] encoded;
+    logic       ready_next;
+
+    // Low bias_good clears the synchroniser, ready and code at once, so a
+    // supply ramp with en high and clk stopped can never show ready.
+    assign live_n = en & bias_good;
+
+    // Count sixteen falling edges after en rises
+    always_ff @(negedge clk or negedge en) begin
+        if (!en)
+            edges <= '0;
+        else if (edges != 5'd16)
+            edges <= edges + 5'd1;
+    end
+
+    // Synchronise the release of bias_good
+    always_ff @(negedge clk or negedge live_n) begin
+        if (!live_n)
+            bias_sync <= '0;
+        else
+            bias_sync <= {bias_sync[0], 1'b1};
+    end
+
+    // Fine position from the thermometer count
+    always_comb begin
+        ones = '0;
+        for (int i = 0; i < 16; i++)
+            ones = ones + 5'(fine[i]);
+        coarse_ones = 2'(coarse[0]) + 2'(coarse[1]) + 2'(coarse[2]);
+        position = fine[0] ? ones - 5'd1 : 5'd31 - ones;
+    end
+
+    // Pick the fold from the coarse count, centred on the fine position
+    always_comb begin
+        msb_numerator = 8'sd16 * $signed({6'd0, coarse_ones}) + 8'sd23 - $signed({3'd0, position});
+        msb = 3'(msb_numerator >>> 5);
+        if (msb < 0)
+            encoded = 6'd0;
+        else if (msb > 1)
+            encoded = 6'd63;
+        else
+            encoded = {msb[0], position};
+    end
+
+    assign ready_next = (edges >= 5'd15) & bias_sync[1];
+
+    // Register code and ready on the falling edge
+    always_ff @(negedge clk or negedge live_n) begin
+        if (!live_n) begin
+            ready <= 1'b0;
+            code  <= '0;
+        end else begin
+            ready <= ready_next;
+            code  <= ready_next ? encoded : 6'd0;
+        end
+    end
+
+endmodule
