@@ -6,13 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CELLS := sample_hold reference_ladder folding_stage comparator bias clock_phases
-GENERATED := sample_hold reference_ladder folding_stage clock_phases
+GENERATED := sample_hold reference_ladder folding_stage comparator clock_phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists logic schematics test unit-test logic-test schematic-test signoff check clean
+.PHONY: all netlists logic schematics test unit-test logic-test schematic-test conversion signoff check clean
 
 all: netlists logic
 
@@ -57,6 +57,10 @@ schematic-test:
 	    cmp -s build/test/xschem/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its generator"; exit 1; }; \
 	    echo "xschem/$$cell.sch matches its generator"; \
 	done
+
+# Convert the 4.375 MHz sine once at the typical corner
+conversion: all
+	signoff sim signoff/blendfold.toml conversion --corner tt
 
 # Sign-off, whole, on each configuration
 signoff: all

@@ -1,0 +1,44 @@
+Design notes
+============
+
+These notes keep the sizing runs behind each block and every design failure
+met on the way, with its cause and fix. Each figure names the run that made
+it. ``signoff sim`` runs are on the schematic with the kit's models at the
+named corner.
+
+Sizing runs
+-----------
+
+Reference ladder switches
+   The plan asks for a drop under 0.5 % of the 0.75 V ladder span (3.75 mV)
+   across each power-down switch. A DC run of the switches alone at ss_cold
+   with 42 uA gave 2.95 mV for a pfet_01v8_lvt of W = 80 um and 2.75 mV for an
+   nfet_01v8_lvt of W = 30 um. In the ladder bench
+   (``signoff sim signoff/blendfold.toml reference_ladder``) the worst drop
+   of the two then read 3.56 mV at ff_hot, where the low resistor corner
+   raises the ladder current, so the switches were widened to 96 um and
+   36 um, which read 2.38 mV at ss_cold, 2.63 mV at tt and 2.97 mV at ff_hot.
+
+Transmission gate
+   The plan asks for under 200 ohm from 0.7 V to 1.3 V at ss_cold. A DC sweep
+   of one gate at ss_cold in 0.1 V steps gave a peak of 733 ohm at 0.9 V for
+   W = 16 um and 32 um, 231 ohm for 40 um and 100 um, and 146 ohm for 50 um
+   and 160 um, where both devices are weak at mid-rail. The cell uses 48 um
+   and 160 um. The sample_hold bench, sweeping in 10 mV steps with 10 uA
+   drawn, reads 180 ohm at ss_cold, 52 ohm at tt and 36 ohm at ff_hot
+   (``signoff sim signoff/blendfold.toml sample_hold``).
+
+Track delay
+   A first delay chain of four inverters with L = 2.5 um gave t_nov of 8.1 ns
+   at ff_hot and 24.8 ns at ss_cold, which leaves no track time at ss_cold.
+   Delay goes with the square of L, so L = 1 um now gives 1.50 ns at ff_hot
+   and 2.53 ns at ss_cold, from comparator clock to track at half swing, in a
+   run of clock_phases loading sample_hold.
+
+Design failures
+---------------
+
+Clock phase device names
+   The first clock_phases netlist failed in ngspice with "device already
+   exists", because the generator named a NAND gate and an inverter both
+   ``track``. The gates now carry a ``_gate`` suffix.
