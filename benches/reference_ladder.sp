@@ -19,10 +19,15 @@ let span = v(r20) - v(r4)
 let span_error_pct = 100 * (span / 0.5 - 1)
 let mid_error_lsb = (v(r12) - 1.0) / 0.015625
 let ladder_ua = -1e6 * i(vreft)
+let top_drop = 1000 * (v(reft) - v(r24))
+let bottom_drop = 1000 * (v(r0) - v(refb))
+let switch_drop = top_drop
+if bottom_drop > top_drop
+  let switch_drop = bottom_drop
+end
 echo "span_error_pct = $&span_error_pct"
 echo "mid_error_lsb = $&mid_error_lsb"
 echo "ladder_ua = $&ladder_ua"
-let supply = v(vdd)
-echo "supply_v = $&supply"
+echo "switch_drop_mv = $&switch_drop"
 .endc
 .end

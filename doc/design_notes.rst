@@ -42,3 +42,16 @@ Clock phase device names
    The first clock_phases netlist failed in ngspice with "device already
    exists", because the generator named a NAND gate and an inverter both
    ``track``. The gates now carry a ``_gate`` suffix.
+
+Gain error of the hold
+   The first code staircase through the whole converter at tt (with a
+   stand-in bias) read codes 2 LSB low through codes 3 to 16 and up to 2 LSB
+   high through codes 49 to 62, while codes 31 and 32 were right. A run of
+   sample_hold and clock_phases alone showed the held differential voltage
+   4.4 % larger than the input at tt. The cause is the channel charge of the
+   pfet_01v8_lvt switch (160 um by 0.35 um), which grows with the input
+   voltage on each side and so adds to the differential signal. A dummy
+   pfet of 0.65 times its width and a dummy nfet of half the nfet's width
+   now sit on each hold node and turn on as the switches open, driven by a
+   new phase ``trackd`` from clock_phases. The held error is now under
+   0.06 LSB at every corner over the full range (0.005 LSB at tt).

@@ -3,8 +3,8 @@
 .subckt blendfold vdd vss inp inn reft refb clk en code0 code1 code2 code3 code4 code5 ready
 
 * clocks, enable and sample-and-hold
-xclock clk en cclk track trackb lclk enbuf enb vdd vss clock_phases
-xhold inp inn track trackb hp hn vdd vss sample_hold
+xclock clk en cclk track trackb trackd lclk enbuf enb vdd vss clock_phases
+xhold inp inn track trackb trackd hp hn vdd vss sample_hold
 
 * references and bias
 xladder reft refb enbuf enb r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 vdd vss reference_ladder

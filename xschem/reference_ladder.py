@@ -18,10 +18,10 @@ def main(path):
     sheet.port("vss")
 
     # Add the power-down switches at both ends
-    sheet.mos("MT", "pfet_01v8_lvt", "r24", "enb", "reft", "vdd", w=80, l=0.35, nf=8,
-              why="drops 3.0 mV at 42 uA at ss_cold, under 0.5% of the span")
-    sheet.mos("MB", "nfet_01v8_lvt", "r0", "en", "refb", "vss", w=30, l=0.15, nf=3,
-              why="drops 2.8 mV at 42 uA at ss_cold, under 0.5% of the span")
+    sheet.mos("MT", "pfet_01v8_lvt", "r24", "enb", "reft", "vdd", w=96, l=0.35, nf=8,
+              why="under 3.75 mV (0.5% of the span) at every corner")
+    sheet.mos("MB", "nfet_01v8_lvt", "r0", "en", "refb", "vss", w=36, l=0.15, nf=4,
+              why="under 3.75 mV (0.5% of the span) at every corner")
 
     # Add the matched segments
     for segment in range(SEGMENTS):
