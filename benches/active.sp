@@ -32,7 +32,7 @@ cloadr ready 0 50f
 .control
 set num_threads=1
 save vdd#branch vreft#branch
-tran 0.1n 1000n
+tran 0.2n 1000n
 
 * Average over clocks 21 to 40, whole periods
 meas tran vdd_current avg vdd#branch from=500n to=1000n

@@ -71,7 +71,7 @@ cloadr ready 0 50f
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready) v(inp_source) v(inn_source)
-tran 25n 1400n 0 0.1n
+tran 25n 1400n 0 0.2n
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready) v(inp_source) v(inn_source)
 let vd = v(inp_source) - v(inn_source)
 wrdata codes_record.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready) vd

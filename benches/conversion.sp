@@ -9,9 +9,11 @@
 .param peak={0.25 * pwr(10, -0.5 / 20)}
 
 * Input-referred noise, an estimate: transient devices are silent, so the
-* folding stage's .noise figure and the hold capacitors' kT/C are added here
-* as one seeded differential source (see doc/design_notes.rst).
-.param noise_rms=0.2m
+* noise bench's figure at tt (1.17 mV from .noise on the folding stage and
+* 0.05 mV of kT/C on the hold capacitors) is added here as one seeded
+* differential source, a new value for each sample. The comparators' own
+* noise is not included.
+.param noise_rms=1.17m
 
 vdd vdd 0 {vdd}
 vinp inp_source 0 sin(1.0 {peak} {fin} 0 0 30)
@@ -40,7 +42,7 @@ cloadr ready 0 50f
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
-tran 25n 2110n 0 0.1n
+tran 25n 2110n 0 0.2n
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata conversion_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 .endc

@@ -36,7 +36,7 @@ set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready) v(en)
 
 * Raise en 2.5 ns before a falling clock edge
-tran 25n 750n 0 0.1n
+tran 25n 750n 0 0.2n
 wrdata wake_en_ready.txt v(ready) v(en)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata wake_en_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
@@ -47,7 +47,7 @@ let ramp[2] = 100n
 let ramp[3] = supply
 alter @vdd[pwl] = ramp
 alter @ven[pwl] = ramp
-tran 25n 750n 0 0.1n
+tran 25n 750n 0 0.2n
 wrdata wake_ramp_ready.txt v(ready) v(en)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata wake_ramp_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)

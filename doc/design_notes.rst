@@ -55,3 +55,17 @@ Gain error of the hold
    now sit on each hold node and turn on as the switches open, driven by a
    new phase ``trackd`` from clock_phases. The held error is now under
    0.06 LSB at every corner over the full range (0.005 LSB at tt).
+
+Folding stage settling
+   The folding stage bench reads a settling time of 23 to 24 ns at every
+   corner, against the 12.5 ns hold, with a time constant near 7.4 ns rather
+   than the 2.5 ns of the plan. Each folder load (about 10 kohm) charges the
+   drains of fourteen 30 um pair devices, its share of the interpolation
+   nodes and four comparator inputs. With the previous sample's residue left
+   on the outputs, the conversion bench at tt (stand-in bias, 0.5 ns time
+   step) read 33.3 dB. A pfet_01v8_lvt reset switch (4 um by 0.35 um) now
+   shorts each of the nineteen comparator input pairs while the hold tracks
+   (gate on trackb), so every hold settles from zero and the sign near a
+   crossing no longer depends on the sample before. The same run then read
+   35.3 dB. The loaded gain at S0 is 0.50 at tt, about half of the plan's
+   figure, because the cells 16 LSB away still carry about 45 % of the slope.

@@ -6,7 +6,7 @@ import sys
 # Geometry and values
 PAIR = dict(model="nfet_01v8_lvt", W=30, L=1, nf=4)
 TAIL = dict(model="nfet_01v8", W=16, L=2.5, nf=4)
-LOAD = dict(W=2, L=60)
+LOAD = dict(W=4, L=120)
 SEGMENT = dict(W=1, L=37)
 COARSE = dict(W=1, L=45)
 
@@ -30,6 +30,8 @@ BALANCE_NOTE = "copy of a cell pair so the balancing current and drain load matc
 LOAD_NOTE = "about 10 kohm, 0.56 V drop at 56 uA for gain, 120 um2 for 0.2 % matching"
 SEGMENT_NOTE = "12.4 kohm, string of four is 5 RL so the folder gain is kept"
 COARSE_NOTE = "15 kohm, above RL so the coarse signal crosses once"
+RESET = dict(model="pfet_01v8_lvt", W=4, L=0.35, nf=1)
+RESET_NOTE = "shorts the pair while the hold tracks, 3.8 kohm at ss_cold, so each hold settles from zero"
 
 MOS_JUNCTIONS = (
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
@@ -85,7 +87,7 @@ class Sheet:
         flip = 1 if kind == "opin" else 0
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{index} lab={net}}}")
 
-    def mos(self, x, y, name, device, drain, gate, source, note):
+    def mos(self, x, y, name, device, drain, gate, source, note, body="vss"):
         props = (f"name={name}\nL={device['L']}\nW={device['W']}\nnf={device['nf']}\nmult=1\n"
                  f"{MOS_JUNCTIONS}\nmodel={device['model']}\nspiceprefix=X\n"
                  f"comment=\"{note}\"")
@@ -93,7 +95,7 @@ class Sheet:
         self.stub(x + 20, y - 30, 0, -20, drain)
         self.stub(x - 20, y, -20, 0, gate)
         self.stub(x + 20, y + 30, 0, 20, source)
-        self.stub(x + 20, y, 20, 0, "vss")
+        self.stub(x + 20, y, 20, 0, body)
 
     def resistor(self, x, y, name, size, plus, minus, note):
         props = (f"name={name}\nW={size['W']}\nL={size['L']}\nmodel=res_high_po\n"
@@ -121,7 +123,7 @@ def port_names():
         names += [f"s{index}p", f"s{index}n"]
     for index in range(3):
         names += [f"c{index}p", f"c{index}n"]
-    return names + ["vdd", "vss"]
+    return names + ["rstb", "vdd", "vss"]
 
 
 def add_cell(sheet, x, y, folder, column, transition):
@@ -254,6 +256,12 @@ def build():
             for step in range(1, 4):
                 sheet.wire_load(x + 100 * step - 50, y0 + 200, f"Cw_{nodes[step]}", nodes[step],
                                 WIRE_INTERPOLATION)
+    # Reset switches across every comparator input pair
+    y1 = y0 + 600
+    sheet.text("Output reset: each pair is shorted while the hold tracks (rstb low)", 0, y1 - 100, 0.4)
+    pairs = [(f"s{index}p", f"s{index}n") for index in range(16)] + [(f"c{index}p", f"c{index}n") for index in range(3)]
+    for column, (plus, minus) in enumerate(pairs):
+        sheet.mos(100 + 140 * column, y1, f"Mrst_{plus[:-1]}", RESET, plus, "rstb", minus, RESET_NOTE, body="vdd")
     return sheet
 
 

@@ -1,0 +1,58 @@
+# blendfold
+
+blendfold is a 6-bit, 40 MS/s folding-and-interpolating ADC hard macro in SKY130 for the burst-mode supervisory channel of a microcontroller. It converts a differential input of 1.0 V peak-to-peak around 1.0 V into an offset-binary code, powers down to microamps between bursts, and raises ready once its codes are valid after enable.
+
+```
+ inp, inn ──► sample_hold ──► folding_stage ──┬─► 16 fine comparators ──┐
+                                   ▲   ▲      └─► 3 coarse comparators ─┤
+ reft, refb ─► reference_ladder ───┘   │                               ├─► blendfold_logic ─► code[5:0], ready
+ en ─────────► bias ──── tail lines ───┘── bias_good ──────────────────┤
+ clk, en ────► clock_phases ──► track, comparator clock, logic clock ──┘
+```
+
+A transmission-gate sample-and-hold drives the gates of a base-4 folding stage directly. Four folders of seven differential-difference cells and a resistive interpolator give sixteen fine zero crossings per fold, and three cells of the first folder give the coarse signals, so coarse and fine crossings come from the same devices. Nineteen StrongARM comparators decide at the rising clock edge, and one synthesised SystemVerilog block turns their code into six bits and a ready flag on the falling edge.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| inp, inn | in | Differential input, 1.0 V peak-to-peak around 1.0 V |
+| reft, refb | in | Reference top (1.375 V) and bottom (0.625 V), from a buffered source |
+| clk | in | 40 MHz clock. The input is held on the falling edge |
+| en | in | Enable. Low switches off every bias, tail and ladder current and clears the logic |
+| code[5:0] | out | Offset-binary code, 0 while ready is low, changes after the falling edge of clk |
+| ready | out | High from the sixteenth falling clk edge after en rises, once the bias is good |
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+The project needs the `signoff` command, the project's sign-off tool, which is installed on this machine and is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, with its reason.
+
+It also needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`.
+
+Convert the 4.375 MHz sine once at the typical corner:
+
+    make conversion
+
+Run the tests and the whole sign-off, as CI does:
+
+    make check
+
+`make check` netlists the xschem schematics, synthesises the logic onto sky130_fd_sc_hd and writes its transistor netlist, runs the unit tests and the Icarus test of the logic, and then runs `signoff run` on each configuration in `signoff/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf-cell schematics and the generators that write them |
+| spice | The hand-written top level |
+| rtl, synth | The encoder and ready logic and its synthesis script |
+| benches | ngspice testbenches |
+| tools | Measurement scripts and the netlist writer |
+| tests | Unit tests, the logic testbench and planted faults |
+| signoff | The sign-off configuration, its locked limits and the pending list |
+| doc | The design review and the design notes |
