@@ -11,14 +11,15 @@
 * Input-referred noise, an estimate: transient devices are silent, so the
 * noise bench's figure at tt (1.17 mV from .noise on the folding stage and
 * 0.05 mV of kT/C on the hold capacitors) is added here as one seeded
-* differential source, a new value for each sample. The comparators' own
-* noise is not included.
+* differential source. It takes a new value 5 ns after each rising clock
+* edge, clear of the edges, so each sample sees its own draw. The
+* comparators' own noise is not included.
 .param noise_rms=1.17m
 
 vdd vdd 0 {vdd}
 vinp inp_source 0 sin(1.0 {peak} {fin} 0 0 30)
 vinn inn_source 0 sin(1.0 {-peak} {fin} 0 0 30)
-vnoise inp_noisy inp_source dc 0 trrandom(2 25n 0 {noise_rms} 0)
+vnoise inp_noisy inp_source dc 0 trrandom(2 25n 5n {noise_rms} 0)
 rinp inp_noisy inp 50
 rinn inn_source inn 50
 vreft reft_source 0 1.375

@@ -69,3 +69,29 @@ Folding stage settling
    crossing no longer depends on the sample before. The same run then read
    35.3 dB. The loaded gain at S0 is 0.50 at tt, about half of the plan's
    figure, because the cells 16 LSB away still carry about 45 % of the slope.
+
+Centre-crossing offset
+   The offset row is missed at tt. Each attempt ran the offset bench, which
+   bisects the input that flips the S0 comparator and also finds the
+   folder's own crossing from a DC sweep, with the kit's mismatch models.
+
+   #. Plan sizes (comparator pair 12 um2, folder loads 120 um2): 5.24 mV
+      sigma over 8 seeds (``signoff sim signoff/blendfold.toml offset
+      --samples 8``).
+   #. Comparator pair widened to 20 um2: 6.31 mV over 30 seeds, of which the
+      folder alone gives 4.84 mV and the comparator 3.59 mV
+      (``--samples 30``). Making the latch devices 2.4 um2 as well was
+      dropped before an offset run, because it slowed the decision at
+      ss_cold to 2.2 ns against a t_nov of 2.5 ns and raised the comparator
+      current to 16.5 uA.
+   #. Folder loads widened to 480 um2: 5.95 mV over the same 30 seeds, of
+      which the folder gives 4.49 mV.
+
+   The budget of the plan assumed a loaded gain of 1.05 at S0, and the gain
+   is 0.49, which doubles every term but the centre cell's pairs. The
+   largest term left is the tail mismatch of the six other F0 cells, about
+   4 mV at the input: each tail carries 8 uA at a gm/I near 13 per volt, so
+   0.54 mV of threshold mismatch moves its current by 0.7 %. Halving it
+   needs four times the tail area (and four times the start-up charge of
+   each tail line) or a higher folder gain, which the load drop at ss_cold
+   does not allow.

@@ -41,26 +41,21 @@ module blendfold_logic (
             bias_sync <= {bias_sync[0], 1'b1};
     end
 
-    // Fine position from the thermometer count
-    always_comb begin
-        ones = '0;
+    function automatic logic [4:0] count_ones(input logic [15:0] bits);
+        count_ones = '0;
         for (int i = 0; i < 16; i++)
-            ones = ones + 5'(fine[i]);
-        coarse_ones = 2'(coarse[0]) + 2'(coarse[1]) + 2'(coarse[2]);
-        position = fine[0] ? ones - 5'd1 : 5'd31 - ones;
-    end
+            count_ones = count_ones + 5'(bits[i]);
+    endfunction
+
+    // Fine position from the thermometer count
+    assign ones = count_ones(fine);
+    assign coarse_ones = 2'(count_ones({13'd0, coarse}));
+    assign position = fine[0] ? ones - 5'd1 : 5'd31 - ones;
 
     // Pick the fold from the coarse count, centred on the fine position
-    always_comb begin
-        msb_numerator = 8'sd16 * $signed({6'd0, coarse_ones}) + 8'sd23 - $signed({3'd0, position});
-        msb = 3'(msb_numerator >>> 5);
-        if (msb < 0)
-            encoded = 6'd0;
-        else if (msb > 1)
-            encoded = 6'd63;
-        else
-            encoded = {msb[0], position};
-    end
+    assign msb_numerator = 8'sd16 * $signed({6'd0, coarse_ones}) + 8'sd23 - $signed({3'd0, position});
+    assign msb = 3'(msb_numerator >>> 5);
+    assign encoded = msb < 0 ? 6'd0 : msb > 1 ? 6'd63 : {msb == 1, position};
 
     assign ready_next = (edges >= 5'd15) & bias_sync[1];
 
