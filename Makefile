@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CELLS := sample_hold reference_ladder folding_stage comparator bias clock_phases
-GENERATED := sample_hold reference_ladder folding_stage comparator clock_phases
+GENERATED := sample_hold reference_ladder folding_stage comparator bias clock_phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

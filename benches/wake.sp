@@ -23,6 +23,11 @@ ven en_source 0 pwl(0 0 10n 0 10.5n {vdd})
 ren en_source en 50
 
 xdut vdd 0 inp inn reft refb clk en code0 code1 code2 code3 code4 code5 ready blendfold
+
+* Holds the bias core's pmos gate at vdd, its zero-current state, in the last
+* case only: 1e12 ohm until then
+rhold xdut.xbias.pgate hold 1e12
+vhold hold 0 {vdd}
 cload0 code0 0 50f
 cload1 code1 0 50f
 cload2 code2 0 50f
@@ -51,5 +56,20 @@ tran 25n 750n 0 0.2n
 wrdata wake_ramp_ready.txt v(ready) v(en)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata wake_ramp_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
+
+* Hold the bias in its zero-current state and raise en as in the first case
+let flat = vector(4) * 0
+let flat[1] = supply
+let flat[2] = 1u
+let flat[3] = supply
+let enable = vector(6) * 0
+let enable[2] = 10n
+let enable[4] = 10.5n
+let enable[5] = supply
+alter @vdd[pwl] = flat
+alter @ven[pwl] = enable
+alter rhold 1
+tran 25n 750n 0 0.2n
+wrdata wake_stuck_ready.txt v(ready) v(en)
 .endc
 .end

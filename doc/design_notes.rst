@@ -84,14 +84,34 @@ Centre-crossing offset
       dropped before an offset run, because it slowed the decision at
       ss_cold to 2.2 ns against a t_nov of 2.5 ns and raised the comparator
       current to 16.5 uA.
-   #. Folder loads widened to 480 um2: 5.95 mV over the same 30 seeds, of
-      which the folder gives 4.49 mV.
+   #. Folder loads widened to 480 um2 as well: 5.95 mV over the same 30
+      seeds, of which the folder gives 4.49 mV.
 
-   The budget of the plan assumed a loaded gain of 1.05 at S0, and the gain
-   is 0.49, which doubles every term but the centre cell's pairs. The
-   largest term left is the tail mismatch of the six other F0 cells, about
-   4 mV at the input: each tail carries 8 uA at a gm/I near 13 per volt, so
-   0.54 mV of threshold mismatch moves its current by 0.7 %. Halving it
-   needs four times the tail area (and four times the start-up charge of
-   each tail line) or a higher folder gain, which the load drop at ss_cold
-   does not allow.
+   Both changes were taken back (see End-fold codes), and the plan sizes
+   read 6.97 mV over the 30 seeds, of which the folder gives 4.53 mV and the
+   comparator 4.30 mV. The budget of the plan assumed a loaded gain of 1.05
+   at S0, and the gain is 0.49, which doubles every term but the centre
+   cell's pairs. The largest folder term is the tail mismatch of the six
+   other F0 cells, about 4 mV at the input: each tail carries 8 uA at a gm/I
+   near 13 per volt, so 0.54 mV of threshold mismatch moves its current by
+   0.7 %. Halving it needs four times the tail area (and four times the
+   start-up charge of each tail line) or a higher folder gain, which the
+   load drop at ss_cold does not allow.
+
+End-fold codes
+   After the comparator pair and the folder loads were widened (offset
+   attempts 2 and 3 below), the code staircase at tt read codes 1 to 3 one
+   low and codes 60 to 62 one high (code_error_lsb 1, at the limit), where
+   the plan sizes had missed only codes 3 and 60. The folding stage bench
+   with ideal taps still read a worst DC crossing error of 0.137 LSB, and
+   the held input with the real ladder was within 0.15 LSB at plus and
+   minus 28.5 LSB, so the errors are dynamic. One suspect was the
+   comparators' reset edge, which kicks their inputs by about 270 mV in
+   common mode and 12 mV differentially with a sign set by the last
+   decision, at the moment the output reset released. The reset now
+   releases on its own phase ``rstb``, about 1.7 ns after the falling clock
+   edge at tt, once the kick has passed. The next staircase still read the
+   same end codes one off, so the kick is not the cause, and the cause is
+   still open. The wider comparator pair and loads were then taken back to
+   the plan sizes, because they cost end-fold accuracy and 95 uA and left
+   the offset row missed anyway.

@@ -3,7 +3,7 @@
 .subckt blendfold vdd vss inp inn reft refb clk en code0 code1 code2 code3 code4 code5 ready
 
 * clocks, enable and sample-and-hold
-xclock clk en cclk track trackb trackd lclk enbuf enb vdd vss clock_phases
+xclock clk en cclk track trackb trackd rstb lclk enbuf enb vdd vss clock_phases
 xhold inp inn track trackb trackd hp hn vdd vss sample_hold
 
 * references and bias
@@ -13,7 +13,7 @@ xbias enbuf tail0 tail1 tail2 tail3 bias_good vdd vss bias
 * folding and interpolation
 xfold hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
 + tail0 tail1 tail2 tail3 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n
-+ c0p c0n c1p c1n c2p c2n trackb vdd vss folding_stage
++ c0p c0n c1p c1n c2p c2n rstb vdd vss folding_stage
 
 * comparators
 xfine0 s0p s0n cclk fine0 vdd vss comparator

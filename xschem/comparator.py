@@ -13,20 +13,20 @@ def main(path):
         sheet.port(net, direction)
     sheet.text("StrongARM latch into a NOR set-reset latch. out is 1 when inp > inn at the last "
                "rising clk edge, and holds while clk is low.", -200, -250, size=0.25)
-    sheet.text("Offset: 3.4 mV um / sqrt(20 um2) is 0.76 mV per input device, 1.08 mV per pair. "
-               "M4/M5 add 3.1 mV per pair divided by an integration gain of about 5, so 0.6 mV. "
-               "Input-referred sigma is about 1.2 mV.", -200, -200, size=0.2)
+    sheet.text("Offset: 3.4 mV um / sqrt(12 um2) is 0.98 mV per input device, 1.39 mV per pair. "
+               "M4/M5 add 6.2 mV per pair divided by an integration gain of 5.3, so 1.17 mV. "
+               "Input-referred sigma is about 1.8 mV.", -200, -200, size=0.2)
 
     # Input pair and clocked tail
-    sheet.mos("M1", "nfet_01v8", "drain_p", "inp", "tail", "vss", w=20, l=1, nf=2,
-              why="20 um2, so that the offset divided by the folder gain of 0.5 fits, nf=2 halves the drain area")
-    sheet.mos("M2", "nfet_01v8", "drain_n", "inn", "tail", "vss", w=20, l=1, nf=2, why="as M1")
+    sheet.mos("M1", "nfet_01v8", "drain_p", "inp", "tail", "vss", w=12, l=1, nf=2,
+              why="12 um2 for offset, nf=2 halves the drain area")
+    sheet.mos("M2", "nfet_01v8", "drain_n", "inn", "tail", "vss", w=12, l=1, nf=2, why="as M1")
     sheet.mos("M3", "nfet_01v8", "tail", "clk", "vss", "vss", w=1.5, l=0.15,
               why="sets integration gain against a 0.85 ns decision")
 
     # Cross-coupled latch
     sheet.mos("M4", "nfet_01v8", "set_n", "reset_n", "drain_p", "vss", w=2, l=0.3,
-              why="0.6 um2, 1.2 mV of the input offset")
+              why="0.6 um2, 1.17 mV of the input offset")
     sheet.mos("M5", "nfet_01v8", "reset_n", "set_n", "drain_n", "vss", w=2, l=0.3, why="as M4")
     sheet.mos("M6", "pfet_01v8", "set_n", "reset_n", "vdd", "vdd", w=0.7, l=0.15,
               why="50 mV here moves the threshold under 0.1 mV")

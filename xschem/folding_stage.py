@@ -6,7 +6,7 @@ import sys
 # Geometry and values
 PAIR = dict(model="nfet_01v8_lvt", W=30, L=1, nf=4)
 TAIL = dict(model="nfet_01v8", W=16, L=2.5, nf=4)
-LOAD = dict(W=4, L=120)
+LOAD = dict(W=2, L=60)
 SEGMENT = dict(W=1, L=37)
 COARSE = dict(W=1, L=45)
 
@@ -27,7 +27,7 @@ WIRE_COARSE = "15f"
 PAIR_NOTE = "30 um2 for about 1 mV Vt sigma, W/L 30 keeps 4 uA in weak inversion for gm"
 TAIL_NOTE = "same device as the bias diode, 1:1 mirror of 8 uA, L 2.5 for output resistance"
 BALANCE_NOTE = "copy of a cell pair so the balancing current and drain load match"
-LOAD_NOTE = "about 10 kohm, 0.56 V drop at 56 uA for gain, 480 um2 so that load mismatch adds about 1 mV at the input"
+LOAD_NOTE = "about 10 kohm, 0.56 V drop at 56 uA for gain, 120 um2 for 0.2 % matching"
 SEGMENT_NOTE = "12.4 kohm, string of four is 5 RL so the folder gain is kept"
 COARSE_NOTE = "15 kohm, above RL so the coarse signal crosses once"
 RESET = dict(model="pfet_01v8_lvt", W=4, L=0.35, nf=1)
