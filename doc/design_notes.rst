@@ -35,8 +35,89 @@ Track delay
    and 2.53 ns at ss_cold, from comparator clock to track at half swing, in a
    run of clock_phases loading sample_hold.
 
+Run times and size
+------------------
+
+The whole converter holds 1882 transistors: 823 in the analog blocks (the
+nineteen comparators count 437 of them) and 1059 in the 88 kit cells of the
+logic. The times below are the wall-clock time of each ngspice run in the
+first whole ``make check`` run on a clean clone, where eight single-threaded
+runs shared eight cores, so each is close to that run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt
+     - ss_cold
+     - ff_hot
+   * - conversion (85 clocks)
+     - 3
+     - 24.0 min
+     - 28.0 min
+     - 24.0 min
+   * - codes (about 55 clocks)
+     - 3
+     - 15.4 min
+     - 17.6 min
+     - 14.3 min
+   * - wake (three cases of 30 clocks)
+     - 3
+     - 21.6 min
+     - 23.1 min
+     - 22.8 min
+   * - active (40 clocks)
+     - 1
+     - 10.8 min
+     -
+     -
+   * - powerdown (300 ns, two supplies at 85 C)
+     - 6
+     - 74 s and 48 s
+     - 77 s and 60 s
+     - 53 s and 43 s
+   * - offset (12 bisection steps and a DC sweep)
+     - 30
+     - about 100 s each
+     -
+     -
+   * - bias, comparator, sample_hold, reference_ladder
+     - 3 each
+     - 13 s or less
+     -
+     -
+
+The whole run took 44 min 20 s of wall time and 250 CPU-minutes on eight cores, against the aim of
+30 minutes. The conversion bench at ss_cold is the longest single run.
+
 Design failures
 ---------------
+
+Comparator hysteresis
+   A NAND set-reset latch on the StrongARM nodes loaded them differently
+   after each decision, so 1 mV inputs were decided wrongly. Two inverters
+   now buffer the StrongARM nodes into a NOR latch, which loads both sides
+   equally.
+
+Comparator latch offset and leakage
+   Minimum-size latch nfets added 2.4 mV of input-referred offset, so they
+   are 2 um by 0.3 um. Short pfet_01v8 devices in the output logic leaked
+   about 200 nA per comparator at ff_hot, and hvt pfets bring it to 0.5 nA.
+
+Folding stage balancing cells
+   The first generator steered the balancing current onto the wrong load,
+   so F1 to F3 stepped between 0 and twice the cell current. With the rule
+   corrected, the balancing cells steer to r17 rather than r24, because a
+   steered tail's current rises with its source voltage and r24 shifted
+   every crossing of F1 to F3 by up to 0.34 LSB (0.137 LSB now at tt).
+
+Bias boost release
+   Releasing the start-up boost at bias_good left a slow 20 % tail on the
+   tail lines, so the boost is now released about 23 ns after bias_good
+   through an RC delay. A stronger bias_good keeper let its comparator sit
+   at the balance point at fs, 1.98 V and -40 C, where the boost never
+   released, so the keeper is a 1 uA lvt device (1 to 2 uA over corners).
 
 Clock phase device names
    The first clock_phases netlist failed in ngspice with "device already
@@ -100,7 +181,7 @@ Centre-crossing offset
 
 End-fold codes
    After the comparator pair and the folder loads were widened (offset
-   attempts 2 and 3 below), the code staircase at tt read codes 1 to 3 one
+   attempts 2 and 3 above), the code staircase at tt read codes 1 to 3 one
    low and codes 60 to 62 one high (code_error_lsb 1, at the limit), where
    the plan sizes had missed only codes 3 and 60. The folding stage bench
    with ideal taps still read a worst DC crossing error of 0.137 LSB, and
@@ -110,8 +191,12 @@ End-fold codes
    common mode and 12 mV differentially with a sign set by the last
    decision, at the moment the output reset released. The reset now
    releases on its own phase ``rstb``, about 1.7 ns after the falling clock
-   edge at tt, once the kick has passed. The next staircase still read the
-   same end codes one off, so the kick is not the cause, and the cause is
-   still open. The wider comparator pair and loads were then taken back to
-   the plan sizes, because they cost end-fold accuracy and 95 uA and left
-   the offset row missed anyway.
+   edge at tt, once the kick has passed. The wider comparator pair and
+   loads were then taken back to the plan sizes, because they cost 95 uA
+   and left the offset row missed anyway. The staircase with plan sizes,
+   ``rstb`` and the final bias still reads codes 1 to 3 one low and codes 60
+   to 62 one high (``signoff sim signoff/blendfold.toml codes --corner
+   tt``), where the first whole-converter staircase with plan sizes, the
+   reset on trackb and an earlier bias missed only codes 3 and 60. The kick
+   is therefore not the cause. The later release leaves about 1.2 ns less
+   for settling, which is one candidate, and the cause is still open.

@@ -26,7 +26,23 @@ A transmission-gate sample-and-hold drives the gates of a base-4 folding stage d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `make check` run on a clean clone (the sign-off run `signoff run signoff/blendfold.toml`), on the schematic netlists of every block with the kit's models. No block is drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 36.4 | 26.3 | 36.5 | missed at ss_cold |
+| Code error over the staircase (LSB) | at most 1 | 1 | 2 | 1 | met at tt, missed at ss_cold |
+| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 6.97 | | | missed |
+| Active current at 40 MS/s (uA) | at most 1000 | 836 | | | met |
+| Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.31 | 0.038 | 2.95 | met (the 2 uA stretch goal is missed at ff_hot) |
+| Wake, en rising to ready (ns) | at most 500 | 413.6 | 439.2 | 378.2 | met (worse of en rising and a supply ramp with en high) |
+| First code after ready against the settled code (LSB) | at most 1 | 0 | 1 | 0 | met |
+| Bias start-up to 99 % of the tail current (ns) | at most 200 | 50.4 | 97.9 | 70.0 | met |
+| DNL, missing codes, model agreement, Nyquist SNDR | | | | | not built (model) |
+| Logic bench, reset test, slack, routing | | | | | not built (logic bench and flow) |
+
+The SNDR record carries a seeded input-referred noise source of 1.17 mV, an estimate from `.noise` on the folding stage and the hold capacitors' kT/C at tt, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes in `doc/design_notes.rst` keep the sizing runs, the CPU time of each bench and each design failure with its cause and fix.
+
 
 ## Using the project
 
