@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 CELLS := sample_hold reference_ladder folding_stage comparator bias clock_phases
 GENERATED := sample_hold reference_ladder folding_stage comparator bias clock_phases
@@ -56,13 +57,22 @@ layout-picture: build/layout/folding_stage.gds
 schematics:
 	for cell in $(GENERATED); do $(PYTHON) xschem/$$cell.py xschem/$$cell.sch || exit 1; done
 
-# Synthesise the logic and write its transistor-level netlist
-logic: build/logic/blendfold_logic.spice
+# Synthesise the logic and write its transistor-level netlist, and the same
+# cells as XSPICE gates for the long conversion records. The gates' edge
+# counter starts full, so a bench that holds en high from its first instant
+# converts as soon as bias_good is through the synchroniser; en low clears it
+# as it clears the cells
+logic: build/logic/blendfold_logic.spice build/logic/blendfold_logic.xspice.spice
 
 build/logic/blendfold_logic.spice: rtl/blendfold_logic.sv synth/blendfold_logic.tcl tools/netlist_spice.py
 	@mkdir -p build/logic
 	SYNTH_OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/blendfold_logic.tcl
 	$(PYTHON) tools/netlist_spice.py build/logic/blendfold_logic.v $(KIT_CELLS) $@
+
+build/logic/blendfold_logic.xspice.spice: build/logic/blendfold_logic.spice synth/blendfold_logic_gates.tcl tools/netlist_xspice.py
+	SYNTH_OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/gates.log -c synth/blendfold_logic_gates.tcl
+	$(PYTHON) tools/netlist_xspice.py build/logic/blendfold_logic.cells.json build/logic/blendfold_logic.gates.json \
+	    $(KIT_LIBERTY) $@ --start edges=16
 
 # Tests of the project's own code
 test: unit-test logic-test schematic-test
@@ -70,11 +80,16 @@ test: unit-test logic-test schematic-test
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-logic-test:
+logic-test: build/logic/blendfold_logic.xspice.spice
 	@mkdir -p build/test
 	iverilog -g2012 -Wall -o build/test/blendfold_logic_tb.vvp rtl/blendfold_logic.sv tests/blendfold_logic_tb.sv
 	vvp -n build/test/blendfold_logic_tb.vvp | tee build/test/blendfold_logic_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/test/blendfold_logic_tb.log
+	@echo "the same test on the gates that the XSPICE netlist is written from"
+	iverilog -g2012 -Wall -DGATE_NETLIST -o build/test/blendfold_logic_gates_tb.vvp \
+	    build/logic/blendfold_logic.gates.v tests/blendfold_logic_gates.sv tests/blendfold_logic_tb.sv
+	vvp -n build/test/blendfold_logic_gates_tb.vvp | tee build/test/blendfold_logic_gates_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/test/blendfold_logic_gates_tb.log
 
 schematic-test:
 	@mkdir -p build/test/xschem

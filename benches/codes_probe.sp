@@ -8,6 +8,7 @@
 .param vdd=1.8
 
 * One level per clock at the centre of a code, from the shared stimulus
+.param early=0
 .include benches/staircase.inc
 binn inn_source 0 v={2.0 - v(inp_source)}
 rinp inp_source inp 50

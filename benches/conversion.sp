@@ -1,7 +1,8 @@
 * blendfold conversion testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/blendfold.spice
-.include build/logic/blendfold_logic.spice
+* The logic as XSPICE gates from the kit cells' functions, with their pin loads
+.include build/logic/blendfold_logic.xspice.spice
 
 * KLU with gear integration and device bypass (design notes, Solver and time step)
 .option klu method=gear bypass=1
@@ -24,8 +25,12 @@
 .param noise_rms=0.89m
 
 vdd vdd 0 {vdd}
-vinp inp_source 0 sin(1.0 {peak} {fin} 0 0 30)
-vinn inn_source 0 sin(1.0 {-peak} {fin} 0 0 30)
+* The record starts at clock 10. The phase at t = 0 is 30 degrees plus 11
+* clocks of the input, so the samples fall where they fall in a record that
+* starts at clock 21 after the sixteen-clock wake-up.
+.param phase={30 + 360 * fin * 11 * 25n}
+vinp inp_source 0 sin(1.0 {peak} {fin} 0 0 {phase})
+vinn inn_source 0 sin(1.0 {-peak} {fin} 0 0 {phase})
 vnoise inp_noisy inp_source dc 0 trrandom(2 25n 5n {noise_rms} 0)
 rinp inp_noisy inp 50
 rinn inn_source inn 50
@@ -35,7 +40,9 @@ vrefb refb_source 0 0.625
 rrefb refb_source refb 10
 vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
 rclk clk_source clk 50
-ven en_source 0 pwl(0 0 2n 0 2.5n {vdd})
+* en high from the start: the bias starts from its operating point and the
+* logic's edge counter from full, so ready rises within a few clocks
+ven en_source 0 {vdd}
 ren en_source en 50
 
 xdut vdd 0 inp inn reft refb clk en code0 code1 code2 code3 code4 code5 ready blendfold
@@ -49,8 +56,12 @@ cloadr ready 0 50f
 
 .control
 set num_threads=1
+
+* Keep the transient tolerance that ngspice otherwise lowers from 7 to 1 for
+* any XSPICE device, which doubles the time points
+set xtrtol=7
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
-tran 25n 2110n 0 0.5n
+tran 25n 1835n 0 0.5n
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata conversion_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 .endc

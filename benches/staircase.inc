@@ -4,7 +4,7 @@
 * edge n and is applied 2 ns after falling edge n - 1, while the switch is open.
 .param lsb=15.625m
 .func level(code) {1.0 + (code - 31.5) * lsb / 2}
-.func change(n) {25n * (n - 1) - 10n}
+.func change(n) {25n * (n - 1 - early) - 10n}
 
 vdd vdd 0 {vdd}
 vstep inp_source 0 pwl(0 {level(32)}

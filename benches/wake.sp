@@ -27,10 +27,6 @@ ren en_source en 50
 
 xdut vdd 0 inp inn reft refb clk en code0 code1 code2 code3 code4 code5 ready blendfold
 
-* Holds the bias core's pmos gate at vdd, its zero-current state, in the last
-* case only: 1e12 ohm until then
-rhold xdut.xbias.pgate hold 1e12
-vhold hold 0 {vdd}
 cload0 code0 0 50f
 cload1 code1 0 50f
 cload2 code2 0 50f
@@ -43,36 +39,23 @@ cloadr ready 0 50f
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready) v(en)
 
-* Raise en 2.5 ns before a falling clock edge
-tran 25n 600n 0 0.5n
+* Raise en 2.5 ns before a falling clock edge; ready rises near 390 ns at
+* every corner, and the run ends four clocks later for the settled code
+tran 25n 500n 0 0.5n
 wrdata wake_en_ready.txt v(ready) v(en)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata wake_en_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 
-* Ramp the supply in 100 ns with en following it
+* Ramp the supply in 100 ns with en following it; ready rises by 490 ns at
+* ss_cold, three clocks before the end
 let ramp = vector(4) * 0
 let ramp[2] = 100n
 let ramp[3] = supply
 alter @vdd[pwl] = ramp
 alter @ven[pwl] = ramp
-tran 25n 600n 0 0.5n
+tran 25n 575n 0 0.5n
 wrdata wake_ramp_ready.txt v(ready) v(en)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
 wrdata wake_ramp_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ready)
-
-* Hold the bias in its zero-current state and raise en as in the first case
-let flat = vector(4) * 0
-let flat[1] = supply
-let flat[2] = 1u
-let flat[3] = supply
-let enable = vector(6) * 0
-let enable[2] = 10n
-let enable[4] = 10.5n
-let enable[5] = supply
-alter @vdd[pwl] = flat
-alter @ven[pwl] = enable
-alter rhold 1
-tran 25n 600n 0 0.5n
-wrdata wake_stuck_ready.txt v(ready) v(en)
 .endc
 .end

@@ -81,6 +81,10 @@ module blendfold_logic_tb;
             expect_value($sformatf("vd %0.1f LSB", vd), 6'(expected), 1'b1);
         end
 
+`ifdef GATE_NETLIST
+        // The gates keep no register names to preload, so these cases run on the RTL alone
+        $display("bias_good cases skipped on the gate netlist: they preload registers by name");
+`else
         // Clear at once when bias_good falls with clk stopped
         $display("bias_good low with en high and clk stopped");
         dut.ready = 1'b1;
@@ -100,6 +104,7 @@ module blendfold_logic_tb;
         apply(0.5);
         falling_edges(1);
         expect_value("three edges after bias_good", 6'd32, 1'b1);
+`endif
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from codes_record import read_codes, window  # noqa: E402
 
-FIRST_CLOCK = 21
-LAST_CLOCK = 54
+FIRST_CLOCK = 10
+LAST_CLOCK = 43
 LSB = 1.0 / 64
 SAMPLE_DELAY = 2
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from codes_record import read_codes, window  # noqa: E402
 from spectrum import sndr_db  # noqa: E402
 
-FIRST_CLOCK = 21
+FIRST_CLOCK = 10
 SAMPLES = 64
 CYCLES = 7
 

@@ -53,15 +53,24 @@ def main():
         print(f"ready_glitches = {len(rises) - 1}")
         print(f"first_code_error_lsb = {first_code_error(codes, flags)}")
 
+
+def stuck():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    print(f"case stuck bias: reading {folder}/stuck_bias_ready.txt at vdd {vdd} V")
+
     # Count the rises of ready with the bias held at zero current, which must be none
-    table = np.loadtxt(folder / "wake_stuck_ready.txt", ndmin=2)
+    table = np.loadtxt(folder / "stuck_bias_ready.txt", ndmin=2)
     if table.shape[1] != 4:
-        raise ValueError(f"wake_stuck_ready.txt: expected 4 columns, found {table.shape[1]}")
+        raise ValueError(f"stuck_bias_ready.txt: expected 4 columns, found {table.shape[1]}")
     times, ready = table[:, 0], table[:, 1]
     rises = len(rising_crossings(times, ready, vdd / 2)) if (ready >= vdd / 2).any() else 0
     print(f"case stuck bias: ready peaks at {ready.max():.3f} V")
-    print(f"stuck_bias_ready_rises = {rises}")
+    print(f"ready_rises = {rises}")
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["stuck"]:
+        stuck()
+    else:
+        main()
