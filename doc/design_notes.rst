@@ -112,7 +112,7 @@ nineteen comparators count 646 of them) and 1115 in the 88 kit cells of the
 logic. The drawn folding stage measures 642 um by 115 um.
 
 The times below are the wall time of each ngspice run in the whole
-``make check`` run of commit eeeb6dd on a clean clone with an empty HOME,
+``make check`` run of commit d964def on a clean clone with an empty HOME,
 taken from the times of each run's files. Eight single-threaded runs shared
 eight cores, so each is close to that run's CPU time. A bench's minutes in
 the configuration stay at three times its longest run or more.
@@ -126,77 +126,95 @@ the configuration stay at three times its longest run or more.
      - ss_cold
      - ff_hot
      - All runs
-   * - conversion (84 clocks)
+   * - conversion (74 clocks, XSPICE logic)
      - 3
-     - 19.7 min
-     - 22.0 min
-     - 18.7 min
-     - 60.5 min
-   * - wake (three cases of 24 clocks)
+     - 9.1 min
+     - 9.5 min
+     - 9.1 min
+     - 27.7 min
+   * - wake (en case of 20 clocks, supply ramp of 23)
      - 3
-     - 15.1 min
-     - 16.1 min
-     - 14.1 min
-     - 45.3 min
-   * - codes (56 clocks)
-     - 3
-     - 11.8 min
-     - 13.1 min
-     - 11.9 min
-     - 36.8 min
+     - 8.0 min
+     - 8.6 min
+     - 7.8 min
+     - 24.4 min
    * - offset (three DC points and eleven bisection steps)
      - 30
-     - 0.4 to 0.9 min each
+     - 0.5 to 1.3 min each
      -
      -
-     - 23.5 min
+     - 24.8 min
+   * - codes (45 clocks, XSPICE logic)
+     - 3
+     - 5.5 min
+     - 5.8 min
+     - 5.3 min
+     - 16.6 min
    * - active (28 clocks)
      - 1
      - 6.5 min
      -
      -
      - 6.5 min
+   * - stuck_bias (18 clocks, XSPICE logic)
+     - 3
+     - 2.2 min
+     - 2.2 min
+     - 2.1 min
+     - 6.5 min
    * - powerdown (300 ns, two supplies at 85 C)
      - 6
-     - 0.9 and 0.7 min
-     - 0.7 and 0.7 min
-     - 0.6 and 0.8 min
-     - 4.4 min
+     - 0.8 and 0.7 min
+     - 0.8 and 0.7 min
+     - 0.6 and 0.6 min
+     - 4.2 min
    * - powerdown under the planted ladder fault
      - 6
      -
      -
      -
-     - 5.8 min
+     - 4.4 min
    * - bias, comparator, hold, sample_hold, reference_ladder
      - 3 each
-     - 1.3 min or less
+     - 1.1 min or less
      -
      -
-     - 8.5 min
-   * - folding_stage configuration (DRC, LVS, extraction, one bench, layout fault)
-     -
-     -
-     -
-     -
-     - 3.9 min of wall time
+     - 7.0 min
+   * - folding_stage configuration (its bench)
+     - 3
+     - 0.9 min
+     - 1.0 min
+     - 1.3 min
+     - 3.3 min
 
-The whole run took 34 min 13 s of wall time and 196.6 CPU-minutes
-(``/usr/bin/time`` on ``.ci/run``), against the 130 CPU-minutes aimed at.
-The conversion at ss_cold is the longest single run, at 22.0 minutes
-against 20, so the conversion bench's minutes went from 60 to 70 after
-this run. The next clean-clone run, of commit 4c8b7ec, read every figure
-the same in 33 min 28 s of wall time and 198.2 CPU-minutes, with the ss_cold
-conversion at 22.2 minutes. Half of each whole-converter run is the logic: a 400 ns run of
-the tt conversion deck took 247 CPU-seconds with the logic's transistors and
-124 without them, in a scratch copy of the deck with the code outputs tied
-to ground through 1 Mohm. Another quarter to a third is the 20 clocks of
-wake-up before the first code that the conversion and codes benches read. A trial
-that ran the logic's RTL through ngspice's d_cosim with Icarus in place of
-its transistors took about as long (223 CPU-seconds for the same 400 ns,
-scratch run, with ready not yet high at its end where the transistor run
-had raised it, which was not analysed) and was dropped. Both levers are
-still open, and the budget stands in the pending list.
+The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes
+(``/usr/bin/time`` on ``.ci/run``, 7567 s user and 87 s system), against the
+130 CPU-minutes aimed at, and its longest run, the conversion at ss_cold,
+took 9.5 minutes against 20. The margin is small: on this machine the same
+ngspice run took 19 to 23 CPU-seconds alone and 27 to 34 with seven others
+beside it (eight copies of one offset seed, scratch runs), so the CPU time
+of a whole run moves with the load by more than that margin.
+
+The previous whole run, of commit 4c8b7ec, took 33 min 28 s and 198.2
+CPU-minutes with the logic's transistors in every whole-converter bench and
+every record starting after the wake-up: conversion 62.0, wake 45.6
+(including a stuck-bias case of 24 clocks), codes 38.3 and offset 25.7
+CPU-minutes. Half of each whole-converter run there was the logic: a 400 ns
+run of the tt conversion deck took 247 CPU-seconds with the logic's
+transistors and 124 without them, in a scratch copy of the deck with the
+code outputs tied to ground through 1 Mohm. The conversion, staircase and
+stuck-bias benches now run the logic as XSPICE gates and the first two start
+converting at clock 10 (Logic in the long records). The wake records end
+four clocks after ready in the en case (500 ns) and three clocks after it in
+the supply ramp at ss_cold (575 ns), and the stuck-bias record at 450 ns,
+two clocks after ready would rise with a running bias.
+
+Between the two whole runs the staircase read the same codes at every
+corner. The sine records read four to five of 64 codes one apart at each
+corner, and the SNDR 33.99, 34.36 and 33.53 dB at tt, ss_cold and ff_hot
+against 34.44, 35.03 and 34.21 dB. Those are the decisions within about a
+millivolt of a crossing that the time-step control moves (Time step and
+close decisions).
 
 Solver and time step
 --------------------
@@ -255,6 +273,93 @@ Code errors at ff_hot
    0.14 LSB from a crossing, and a small dynamic error then takes them across.
    The same pattern, larger, is the crossed-corner miss at 85 C. Its cause in
    the folding stage has not been analysed yet.
+
+Logic in the long records
+-------------------------
+
+The conversion, staircase and stuck-bias benches run the logic as XSPICE
+gates of the same synthesised cells. The active, power-down and wake
+benches run its transistor netlist, because their rows name the logic cells
+and their figures depend on the cells' current and power-up behaviour.
+``synth/blendfold_logic_gates.tcl`` reads the cell netlist with each kit
+cell as its Liberty function and flattens it into 221 inverters, 187 AND,
+93 OR gates and 14 flops. ``tools/netlist_xspice.py`` writes them as XSPICE
+primitives with 20 ps per gate and 150 ps per flop. Each input is bridged at
+vdd / 2 and loaded with the kit cells' pin capacitance from the tt Liberty
+(from 1.6 fF on bias_good to 26.9 fF on fine0), so every comparator drives
+the load that the cells present, and the outputs leave through bridges with
+100 ps edges. The Icarus test of ``make test`` runs on the flattened gates as
+well (97 checks pass). Its bias_good cases preload registers by name, which
+the gates do not keep, so they run on the RTL only.
+
+With any XSPICE device in a circuit, ngspice lowers trtol from 7 to 1. A
+200 ns staircase run then took 3497 time points against 1658 with the
+transistor logic, and was no faster (scratch runs at tt). The decks set
+``xtrtol=7``, which keeps the tolerance of the transistor runs. An earlier
+trial that ran the logic's RTL through ngspice's d_cosim with Icarus took
+223 CPU-seconds for 400 ns of the tt conversion deck against 247 with the
+transistors, and was dropped. It ran under the same lowered tolerance. Its
+ready was not yet high at the end of the run, which was not analysed.
+
+The gates' edge counter starts at sixteen, and the conversion and
+staircase benches hold en high from the start, so the bias starts from its
+operating point and ready rises once bias_good is through the synchroniser.
+In scratch runs of the staircase deck that was at clock 4 at tt and clock 6
+at ss_cold, and both records now start at clock 10. The sine's phase moves
+with the record by 11 clocks, so the samples fall on the same points of
+the input. A 600 ns run of the gates alone, with en rising at 10 ns, raised
+ready at 389.8 ns, sixteen falling edges after en as on the cells, so en
+low clears the starting count.
+
+The runs below compare the gates with the transistor cells of the whole run
+of commit 4c8b7ec, at tt. Two runs shared the eight cores in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transistor cells
+     - XSPICE gates, wake-up from en
+     - XSPICE gates, en high from the start
+   * - staircase codes at tt
+     - no miss
+     - the same 34 codes (scratch)
+     - the same 34 codes (``signoff sim ... codes --corner tt``)
+   * - staircase CPU at tt
+     - 611 s
+     - 291 s
+     - 269 s
+   * - conversion at tt
+     - 34.44 dB
+     - 35.84 dB, 6 of 64 codes one apart
+     - 33.99 dB, 5 of 64 codes one apart
+   * - conversion CPU at tt
+     - about 1040 s
+     - 547 s
+     - 491 s
+
+The transistor conversion's CPU time is the whole run's 20.1 minutes scaled
+by the staircase's ratio of a lightly loaded to a fully loaded run (0.86).
+The last staircase time comes from a scratch copy of the signoff deck run
+side by side with the same deck starting with the wake-up from en, which
+took 324 CPU-seconds. The corners other than tt are compared in Run times
+and size.
+
+Two looser tolerances were tried on the staircase at tt with the gates and
+not kept: abstol 1e-10 took 294 CPU-seconds and read code 61 one high, and
+abstol 1e-10 with chgtol 1e-13 took 237 and read code 16 one low.
+
+Time step and close decisions
+   In a scratch copy of the offset deck at tt, the S0 comparator's first
+   decision 1 mV above its crossing went the wrong way with a 0.5 ns
+   maximum step and the right way with 0.1 ns. A decision within about a
+   millivolt of a crossing therefore depends on the time-step control. That
+   is why the solver, the step, the logic's form and the start of the
+   record each move a few sine codes by one (three to six of 64 above) and
+   the SNDR by up to 1.4 dB, and why an outer staircase code that sits
+   near a crossing can flip between runs. The offset bench keeps its
+   0.1 ns step. The whole-converter decks keep 0.5 ns, and their SNDR
+   figures carry about a decibel of this spread.
 
 Misses of the first whole run
 -----------------------------
@@ -536,6 +641,21 @@ Centre-crossing offset
       fallback, so a node may be unsettled there. Which node was not
       analysed. The bias, which has a zero-current state, is the first
       suspect.
+
+   A trial for CPU time drew the bias's gear and its eight MN2 copies as
+   single devices of the same total width and fingers, which leaves the
+   circuit as it was but shifts every later device's mismatch draw for the
+   same seeds. The bias bench read the same start-up (97.6 ns at tt), and
+   the offset bench on the extracted folding stage read 5.24 mV over the 30
+   seeds, of which the folder gives 3.77 mV and the comparator part 3.41 mV
+   (``signoff sim signoff/blendfold.toml offset --corner tt``, runs kept
+   outside the repository). The trial was taken back. In the whole run of
+   commit 4c8b7ec the two parts were 3.19 mV and 3.70 mV (population
+   sigma), whose sum in quadrature is 4.9 mV, and the total read 4.09 mV
+   because the two parts happened to cancel in part over those seeds. The
+   row is met on the configured draw, but the expected sigma of the design
+   is near 5 mV, so its margin is not real. Lowering either part by about a
+   fifth (a larger folder tail or comparator pair) is the next attempt.
 
 End-fold codes
    After the comparator pair and the folder loads were widened (offset

@@ -186,7 +186,10 @@ its netlists, benches and notes were read and its schematics were opened.
        1.23 mV. The offset bench holds the extracted folding stage and reads
        4.16 mV over the 30 seeds in the whole run of commit eeeb6dd (3.56 mV
        with every block on its schematic, from ``signoff sim`` with
-       ``--schematic --samples 30``).
+       ``--schematic --samples 30``). Not fixed: a netlist that shifts the
+       seeds' draws read 5.24 mV, and the folder and comparator parts add
+       in quadrature to about 4.9 mV on either draw, so the row is met on
+       its configured draw only (design notes, Centre-crossing offset).
      - The offset row.
    * - F3
      - The sign-off took 234 to 250 CPU-minutes, and 98 minutes on a slower
@@ -200,17 +203,21 @@ its netlists, benches and notes were read and its schematics were opened.
        of the 64 sine codes differ by one (34.47 against 35.11 dB), so the
        codes are not equal at every corner, and the kept setting reads the
        larger error (design notes, Solver and time step). The trapezoidal
-       rule stopped on a time step too small with the new folding stage. The active record ends 8 clocks after the wake-up
-       (700 ns), the wake records at 600 ns, and the offset bench finds the
-       folder's crossing from three DC points. The folding stage's
-       extraction merges parallel fingers. Not fixed: the whole run still
-       needs 196.6 CPU-minutes against 130 (34 min 13 s on eight cores),
-       and the conversion at ss_cold 22.0 minutes against 20 for one run.
-       About half of every whole-converter run is the logic's 1115
-       transistors, and a quarter to a third the 20 clocks of wake-up
-       before the first code.
-     - The CPU times in the design notes (Run times and size), and the
-       pending list's row for the CPU budget.
+       rule stopped on a time step too small with the new folding stage.
+       The conversion, staircase and stuck-bias benches run the logic as
+       XSPICE gates of the same cells with their pin loads, and the first
+       two start converting at clock 10 with en high from the start and the
+       gates' edge counter full. The wake records end a few clocks after
+       ready, the active record 8 clocks after the wake-up, and the offset
+       bench finds the folder's crossing from three DC points. The folding
+       stage's extraction merges parallel fingers. The whole run of commit
+       d964def took 127.6 CPU-minutes and 21 min 47 s on eight cores, with
+       the ss_cold conversion its longest run at 9.5 minutes. Against the
+       transistor logic its staircase codes are equal at every corner, and
+       four to five of the 64 sine codes differ by one at each corner
+       (33.99 against 34.44 dB at tt, design notes, Logic in the long
+       records).
+     - The CPU times in the design notes (Run times and size).
    * - F4
      - The SNDR record's noise source leaves out the comparators' own noise,
        so the figure is optimistic by an unknown amount.

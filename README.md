@@ -26,11 +26,11 @@ A transmission-gate sample-and-hold drives the gates of a base-4 folding stage d
 
 ## Results
 
-Every figure below comes from the whole `make check` run of commit eeeb6dd on a clean clone (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench and in the offset bench, and the other blocks from their schematics, with the kit's models. The real-number model is not built yet.
+Every figure below comes from the whole `make check` run of commit d964def on a clean clone (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench and in the offset bench, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The real-number model is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 34.44 | 35.03 | 34.21 | met |
+| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 33.99 | 34.36 | 33.53 | met |
 | Code error over the staircase (LSB) | at most 1 | 0 | 1 | 1 | met |
 | Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 4.16 | | | met |
 | Active current at 40 MS/s (uA) | at most 1000 | 770 | | | met |
@@ -41,7 +41,7 @@ Every figure below comes from the whole `make check` run of commit eeeb6dd on a 
 | DNL, missing codes, model agreement, Nyquist SNDR | | | | | not built (model) |
 | Logic bench, reset test, slack, routing | | | | | not built (logic bench and flow) |
 
-The offset row is judged on the extracted folding stage. The same 30 seeds on the schematic of every block read 3.56 mV (`signoff sim signoff/blendfold.toml offset --schematic --samples 30`). The code error reaches its limit at ss_cold, where codes 60 and 61 read one high, and at ff_hot, where ten codes near the ends of the range read one code towards mid-scale. The whole run took 34 min 13 s of wall time and 197 CPU-minutes on eight cores.
+The offset row is judged on the extracted folding stage. The same 30 seeds on the schematic of every block read 3.56 mV (`signoff sim signoff/blendfold.toml offset --schematic --samples 30`). Its margin is not real: a netlist that shifted the seeds' mismatch draws read 5.24 mV, and the folder and comparator parts add in quadrature to about 4.9 mV on either draw (design notes, Centre-crossing offset). The code error reaches its limit at ss_cold, where codes 60 and 61 read one high, and at ff_hot, where ten codes near the ends of the range read one code towards mid-scale. The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes on eight cores.
 
 The SNDR record carries a seeded input-referred noise source of 0.89 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the CPU time of each bench and each design failure with its cause and fix.
 
@@ -67,7 +67,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` netlists the xschem schematics, synthesises the logic onto sky130_fd_sc_hd and writes its transistor netlist, draws and extracts the folding stage, runs the unit tests and the Icarus test of the logic, and then runs `signoff run` on each configuration in `signoff/` (the whole converter and the folding stage on its own) and prints the pending list.
+`make check` netlists the xschem schematics, synthesises the logic onto sky130_fd_sc_hd and writes its transistor netlist and an XSPICE netlist of the same cells, draws and extracts the folding stage, runs the unit tests and the Icarus test of the logic on its RTL and on its flattened gates, and then runs `signoff run` on each configuration in `signoff/` (the whole converter and the folding stage on its own) and prints the pending list.
 
 ## Layout of the repository
 
@@ -75,10 +75,10 @@ Run the tests and the whole sign-off, as CI does:
 |---|---|
 | xschem | Leaf-cell schematics and the generators that write them |
 | spice | The hand-written top level |
-| rtl, synth | The encoder and ready logic and its synthesis script |
+| rtl, synth | The encoder and ready logic and its synthesis scripts |
 | layout | The Magic scripts that draw and extract the folding stage |
 | benches | ngspice testbenches |
-| tools | Measurement scripts and the netlist writer |
+| tools | Measurement scripts and the netlist writers |
 | tests | Unit tests, the logic testbench and planted faults |
 | signoff | The sign-off configurations, the locked limits and the pending list |
 | doc | The design review and the design notes |
