@@ -192,7 +192,8 @@ The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes
 130 CPU-minutes aimed at, and its longest run, the conversion at ss_cold,
 took 9.5 minutes against 20. The margin is small: on this machine the same
 ngspice run took 19 to 23 CPU-seconds alone and 27 to 34 with seven others
-beside it (eight copies of one offset seed, scratch runs), so the CPU time
+beside it (eight copies of one offset seed on the schematic, scratch runs),
+so the CPU time
 of a whole run moves with the load by more than that margin.
 
 The previous whole run, of commit 4c8b7ec, took 33 min 28 s and 198.2
@@ -312,7 +313,9 @@ ready at 389.8 ns, sixteen falling edges after en as on the cells, so en
 low clears the starting count.
 
 The runs below compare the gates with the transistor cells of the whole run
-of commit 4c8b7ec, at tt. Two runs shared the eight cores in each.
+of commit 4c8b7ec, at tt. Every whole-converter run of this section holds the
+extracted folding stage and the schematics of the other blocks, and two runs
+shared the eight cores in each.
 
 .. list-table::
    :header-rows: 1
@@ -350,9 +353,9 @@ not kept: abstol 1e-10 took 294 CPU-seconds and read code 61 one high, and
 abstol 1e-10 with chgtol 1e-13 took 237 and read code 16 one low.
 
 Time step and close decisions
-   In a scratch copy of the offset deck at tt, the S0 comparator's first
-   decision 1 mV above its crossing went the wrong way with a 0.5 ns
-   maximum step and the right way with 0.1 ns. A decision within about a
+   In a scratch copy of the offset deck on the schematic at tt, the S0
+   comparator's first decision 1 mV above its crossing went the wrong way
+   with a 0.5 ns maximum step and the right way with 0.1 ns. A decision within about a
    millivolt of a crossing therefore depends on the time-step control. That
    is why the solver, the step, the logic's form and the start of the
    record each move a few sine codes by one (three to six of 64 above) and

@@ -7,12 +7,16 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist_spice import node  # noqa: E402
+
 # Each primitive gets a small share of a kit cell's delay
 GATE_DELAY = "20p"
 FLOP_DELAY = "150p"
 EDGE = "100p"
 
 PRIMITIVES = {"$_NOT_": "gate_not", "$_AND_": "gate_and", "$_OR_": "gate_or", "$_XOR_": "gate_xor"}
+TIES = {"0": "low", "1": "high"}
 MODELS = f"""\
 .model gate_not d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})
 .model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})
@@ -25,11 +29,6 @@ MODELS = f"""\
 .model bridge_in adc_bridge(in_low={{vdd / 2}} in_high={{vdd / 2}})
 .model bridge_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={EDGE} t_fall={EDGE})
 """
-
-
-def node(name):
-    """A Verilog port bit as a SPICE node: fine[3] becomes fine3."""
-    return re.sub(r"\[(\d+)\]$", r"\1", name)
 
 
 def pin_loads(liberty):
@@ -81,7 +80,7 @@ def main(cells_json, flat_json, liberty, output, starts):
     # Sum the kit cells' pin capacitance on every input port
     loads = pin_loads(liberty)
     load = {name: 0.0 for name in inputs}
-    for instance, cell in cells_top[top]["cells"].items():
+    for cell in cells_top[top]["cells"].values():
         for pin, bits in cell["connections"].items():
             if cell["port_directions"].get(pin) != "input":
                 continue
@@ -93,8 +92,8 @@ def main(cells_json, flat_json, liberty, output, starts):
 
     # Name each digital net after its port, or by its bit number
     def net(bit):
-        if bit in ("0", "1"):
-            return f"tie_{'high' if bit == '1' else 'low'}"
+        if bit in TIES:
+            return f"tie_{TIES[bit]}"
         return f"d_{names[bit]}" if bit in names else f"d{bit}"
 
     # Start the named registers at their given values, every other flop at zero
@@ -113,7 +112,7 @@ def main(cells_json, flat_json, liberty, output, starts):
         kind, pins = cell["type"], cell["connections"]
         if kind == "$scopeinfo":
             continue
-        ties.update(bit for bits in pins.values() for bit in bits if bit in ("0", "1"))
+        ties.update(TIES[bit] for bits in pins.values() for bit in bits if bit in TIES)
         count += 1
         if kind == "$_NOT_":
             lines.append(f"a{count} {net(pins['A'][0])} {net(pins['Y'][0])} gate_not")
@@ -126,8 +125,8 @@ def main(cells_json, flat_json, liberty, output, starts):
             sys.exit(f"{flat_json}: no XSPICE primitive for {kind}")
     if set(starts) - started:
         sys.exit(f"{flat_json}: no flops hold {', '.join(sorted(set(starts) - started))}")
-    for tie in sorted(ties):
-        lines.append(f"a_tie_{'high' if tie == '1' else 'low'} tie_{'high' if tie == '1' else 'low'} gate_{'high' if tie == '1' else 'low'}")
+    for level in sorted(ties):
+        lines.append(f"a_tie_{level} tie_{level} gate_{level}")
 
     # Write the models, then the logic between its bridges
     with open(output, "w") as out:

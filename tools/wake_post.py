@@ -33,15 +33,20 @@ def first_code_error(codes, ready):
     return abs(int(first) - int(codes[-1]))
 
 
+def ready_table(path):
+    """Times, ready and en from a wrdata file of v(ready) and v(en)."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4:
+        raise ValueError(f"{path.name}: expected 4 columns, found {table.shape[1]}")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     for case in CASES:
         print(f"case {case}: reading {folder}/wake_{case}_*.txt at vdd {vdd} V")
-        table = np.loadtxt(folder / f"wake_{case}_ready.txt", ndmin=2)
-        if table.shape[1] != 4:
-            raise ValueError(f"wake_{case}_ready.txt: expected 4 columns, found {table.shape[1]}")
-        times, ready, enable = table[:, 0], table[:, 1], table[:, 3]
+        times, ready, enable = ready_table(folder / f"wake_{case}_ready.txt")
         # Time ready from its last rise, and count the rises before it as glitches
         rises = rising_crossings(times, ready, vdd / 2)
         ready_ns = 1e9 * (rises[-1] - rising_crossings(times, enable, vdd / 2)[0])
@@ -60,10 +65,7 @@ def stuck():
     print(f"case stuck bias: reading {folder}/stuck_bias_ready.txt at vdd {vdd} V")
 
     # Count the rises of ready with the bias held at zero current, which must be none
-    table = np.loadtxt(folder / "stuck_bias_ready.txt", ndmin=2)
-    if table.shape[1] != 4:
-        raise ValueError(f"stuck_bias_ready.txt: expected 4 columns, found {table.shape[1]}")
-    times, ready = table[:, 0], table[:, 1]
+    times, ready, _ = ready_table(folder / "stuck_bias_ready.txt")
     rises = len(rising_crossings(times, ready, vdd / 2)) if (ready >= vdd / 2).any() else 0
     print(f"case stuck bias: ready peaks at {ready.max():.3f} V")
     print(f"ready_rises = {rises}")
