@@ -193,8 +193,7 @@ The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes
 took 9.5 minutes against 20. The margin is small: on this machine the same
 ngspice run took 19 to 23 CPU-seconds alone and 27 to 34 with seven others
 beside it (eight copies of one offset seed on the schematic, scratch runs),
-so the CPU time
-of a whole run moves with the load by more than that margin.
+so the CPU time of a whole run moves with the load by more than that margin.
 
 The previous whole run, of commit 4c8b7ec, took 33 min 28 s and 198.2
 CPU-minutes with the logic's transistors in every whole-converter bench and
