@@ -16,6 +16,7 @@ module blendfold_logic (
     logic [4:0] ones;
     logic [1:0] coarse_ones;
     logic [4:0] position;
+    logic signed [7:0] window;
     logic signed [7:0] msb_numerator;
     logic signed [2:0] msb;
     logic [5:0] encoded;
@@ -52,8 +53,11 @@ module blendfold_logic (
     assign coarse_ones = 2'(count_ones({13'd0, coarse}));
     assign position = fine[0] ? ones - 5'd1 : 5'd31 - ones;
 
-    // Pick the fold from the coarse count, centred on the fine position
-    assign msb_numerator = 8'sd16 * $signed({6'd0, coarse_ones}) + 8'sd23 - $signed({3'd0, position});
+    // Pick the fold from the coarse count, centred on the fine position. The
+    // end folds' window sits 4 LSB further out, because beyond the range the
+    // fine crossings lose their outer neighbours and drift by about 2 LSB.
+    assign window = coarse_ones == 2'd0 ? 8'sd19 : coarse_ones == 2'd3 ? 8'sd27 : 8'sd23;
+    assign msb_numerator = 8'sd16 * $signed({6'd0, coarse_ones}) + window - $signed({3'd0, position});
     assign msb = 3'(msb_numerator >>> 5);
     assign encoded = msb < 0 ? 6'd0 : msb > 1 ? 6'd63 : {msb == 1, position};
 

@@ -1,0 +1,92 @@
+* blendfold model parameters, hold and comparator part
+
+* Supply, references and clock as in the whole-converter benches
+vdd vdd 0 {vdd}
+vreft reft_source 0 1.375
+rreft reft_source reft 10
+vrefb refb_source 0 0.625
+rrefb refb_source refb 10
+vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
+rclk clk_source clk 50
+ven en_source 0 {vdd}
+ren en_source en 50
+
+* Input in LSB: -28.5 from the start, +28.5 for the second sample, then a
+* ramp of 2 LSB/ns that crosses zero at the third falling clock edge
+.param lsb=15.625m
+vvd vd 0 pwl(0 {-28.5*lsb} 27n {-28.5*lsb} 27.2n {28.5*lsb} 52n {28.5*lsb} 52.2n {-21.1*lsb} 72n {18.5*lsb})
+vcm cm 0 1.0
+einp inp_source cm vd 0 0.5
+einn inn_source cm vd 0 -0.5
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* Converter without its logic
+xclock clk en cclk track trackb trackd rstb lclk enbuf enb vdd 0 clock_phases
+xhold inp inn track trackb trackd hp hn vdd 0 sample_hold
+xladder reft refb enbuf enb r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 vdd 0 reference_ladder
+xbias enbuf tail0 tail1 tail2 tail3 bias_good vdd 0 bias
+xfold hp hn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
++ tail0 tail1 tail2 tail3 s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n
++ c0p c0n c1p c1n c2p c2n rstb vdd 0 folding_stage
+xfine0 s0p s0n cclk fine0 vdd 0 comparator
+xfine1 s1p s1n cclk fine1 vdd 0 comparator
+xfine2 s2p s2n cclk fine2 vdd 0 comparator
+xfine3 s3p s3n cclk fine3 vdd 0 comparator
+xfine4 s4p s4n cclk fine4 vdd 0 comparator
+xfine5 s5p s5n cclk fine5 vdd 0 comparator
+xfine6 s6p s6n cclk fine6 vdd 0 comparator
+xfine7 s7p s7n cclk fine7 vdd 0 comparator
+xfine8 s8p s8n cclk fine8 vdd 0 comparator
+xfine9 s9p s9n cclk fine9 vdd 0 comparator
+xfine10 s10p s10n cclk fine10 vdd 0 comparator
+xfine11 s11p s11n cclk fine11 vdd 0 comparator
+xfine12 s12p s12n cclk fine12 vdd 0 comparator
+xfine13 s13p s13n cclk fine13 vdd 0 comparator
+xfine14 s14p s14n cclk fine14 vdd 0 comparator
+xfine15 s15p s15n cclk fine15 vdd 0 comparator
+xcoarse0 c0p c0n cclk coarse0 vdd 0 comparator
+xcoarse1 c1p c1n cclk coarse1 vdd 0 comparator
+xcoarse2 c2p c2n cclk coarse2 vdd 0 comparator
+cfine0 fine0 0 5f
+cfine1 fine1 0 5f
+cfine2 fine2 0 5f
+cfine3 fine3 0 5f
+cfine4 fine4 0 5f
+cfine5 fine5 0 5f
+cfine6 fine6 0 5f
+cfine7 fine7 0 5f
+cfine8 fine8 0 5f
+cfine9 fine9 0 5f
+cfine10 fine10 0 5f
+cfine11 fine11 0 5f
+cfine12 fine12 0 5f
+cfine13 fine13 0 5f
+cfine14 fine14 0 5f
+cfine15 fine15 0 5f
+ccoarse0 coarse0 0 5f
+ccoarse1 coarse1 0 5f
+ccoarse2 coarse2 0 5f
+
+* One more comparator on cclk, fed from ideal levels at the fine common
+* mode: -0.6, -0.2, +0.2 and +0.6 mV at the edges from 25 ns
+.param vcm={vdd - 0.56}
+vdiff diff 0 pwl(0 -0.6m 27n -0.6m 27.2n -0.2m 52n -0.2m 52.2n 0.2m 77n 0.2m 77.2n 0.6m)
+eoffsetp offset_p 0 vol='vcm + v(diff) / 2'
+eoffsetn offset_n 0 vol='vcm - v(diff) / 2'
+xoffset offset_p offset_n cclk offset_out vdd 0 comparator
+coffset offset_out 0 5f
+
+.option klu method=gear
+.control
+set num_threads=1
+save v(vd) v(clk) v(cclk) v(hp) v(hn) v(s1p) v(s1n) v(s10p) v(s10n) v(offset_out) v(diff)
+echo "model: hold and comparator transient"
+tran 25p 106n 0 0.1n
+let held = v(hp) - v(hn)
+let s1 = v(s1p) - v(s1n)
+let s10 = v(s10p) - v(s10n)
+linearize v(vd) v(clk) v(cclk) held s1 s10 v(offset_out)
+wrdata model_tran.txt v(vd) v(clk) v(cclk) held s1 s10 v(offset_out)
+echo "model: transient done"
+.endc

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""blendfold conversion bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from codes_record import read_codes, window  # noqa: E402
+from model_parameters import (ROOT, compile_model, environment_paths, measure, run_record,  # noqa: E402
+                              write_parameters)
+from spectrum import sndr_db  # noqa: E402
+
+DECK = ROOT / "benches/conversion.sp"
+FIRST_CLOCK = 10
+SAMPLES = 64
+CYCLES = 7
+CLOCK_HZ = 40e6
+
+
+def deck_body(path):
+    """The deck less its title, model library, own supply value and .end, with its includes made absolute."""
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        if re.match(r"\s*\.(lib\s|end\s*$|param\s+vdd\s*=)", line, re.I):
+            continue
+        include = re.match(r"(\s*\.include\s+)\"?([^\"\s]+)\"?\s*$", line, re.I)
+        if include and not os.path.isabs(include[2]):
+            line = f'{include[1]}"{ROOT / include[2]}"'
+        lines.append(line)
+    return lines
+
+
+def deck_parameter(path, name):
+    """A number that the deck sets with .param, in SI units."""
+    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([\d.eE+-]+)(meg|m|u)?\s*$", path.read_text())
+    if not match:
+        raise ValueError(f"{path} sets no plain .param {name}")
+    return float(match[1]) * {"meg": 1e6, "m": 1e-3, "u": 1e-6, None: 1.0}[match[2]]
+
+
+def run_transistors(folder, header, netlist):
+    """Run the deck on the sign-off cells at the sign-off corner, and fail on any error."""
+    deck = folder / "conversion.sp"
+    text = ["* blendfold conversion on the sign-off cells", f'.include "{netlist}"', *deck_body(DECK),
+            f'.include "{header}"', ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    log = folder / "conversion.log"
+    print("conversion: ngspice conversion.sp", flush=True)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    bad = [line for line in log.read_text(errors="replace").splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted)", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"{log}: ngspice failed: {bad[0] if bad else f'exit code {done.returncode}'}")
+
+
+def main():
+    folder, header, netlist = environment_paths()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # Transistors with the extracted folding stage
+    run_transistors(folder, header, netlist)
+    print(f"conversion: reading {folder / 'conversion_codes.txt'} at vdd {vdd} V")
+    clocks, codes, ready, _ = read_codes(folder / "conversion_codes.txt", vdd)
+    record = window(clocks, codes, ready, FIRST_CLOCK, SAMPLES)
+    print("codes " + " ".join(str(code) for code in record))
+    transistors = sndr_db(record, CYCLES)
+    print(f"sndr_db = {transistors:.3f}")
+    if corner != "tt":
+        return
+
+    # Model on the same input, with its parameters measured here; its record
+    # starts 64 clocks later, exactly seven input periods, so that it samples
+    # the same points of the sine
+    parameters = measure(folder, header, netlist, vdd)
+    parameters_file = folder / "model_params.txt"
+    write_parameters(parameters_file, parameters, noise_rms=deck_parameter(DECK, "noise_rms"))
+    frequency = deck_parameter(DECK, "fin")
+    if not math.isclose(frequency, CLOCK_HZ * CYCLES / SAMPLES):
+        raise ValueError(f"the deck's input of {frequency} Hz is not {CYCLES} periods in {SAMPLES} clocks")
+    # Peak and phase of the deck's differential sine
+    amplitude = 0.5 * 10 ** (-0.5 / 20)
+    phase = 30 + 360 * frequency * 11 * 25e-9
+    image = compile_model(folder)
+    model_codes = run_record(folder, image, parameters_file, "conversion", frequency, amplitude, phase,
+                             SAMPLES, FIRST_CLOCK + SAMPLES)
+    print("model codes " + " ".join(str(code) for code in model_codes))
+    model = sndr_db(model_codes, CYCLES)
+    print(f"model_sndr_db = {model:.3f}")
+    print(f"model_gap_db = {abs(model - transistors):.3f}")
+
+
+if __name__ == "__main__":
+    main()
