@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists logic layout layout-picture schematics test unit-test logic-test schematic-test conversion signoff check clean
+.PHONY: all netlists logic layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion signoff plots check clean
 
 all: netlists logic layout
 
@@ -75,7 +75,7 @@ build/logic/blendfold_logic.xspice.spice: build/logic/blendfold_logic.spice synt
 	    $(KIT_LIBERTY) $@ --start edges=16
 
 # Tests of the project's own code
-test: unit-test logic-test schematic-test
+test: unit-test logic-test schematic-test symbol-test
 
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -99,6 +99,19 @@ schematic-test:
 	    echo "xschem/$$cell.sch matches its generator"; \
 	done
 
+# Place the macro's symbol with a pin on every port and compare the instance
+# line with the subcircuit's ports
+symbol-test:
+	@mkdir -p build/test/xschem build/home/.xschem
+	@rm -f build/test/xschem/blendfold_symbol.spice
+	HOME=$(CURDIR)/build/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o build/test/xschem --netlist_filename blendfold_symbol.spice tests/cases/blendfold_symbol.sch
+	@instance=$$(awk '$$1 == "X1" { $$1 = ""; print substr($$0, 2) }' build/test/xschem/blendfold_symbol.spice); \
+	ports=$$(awk '$$1 == ".subckt" && $$2 == "blendfold" { $$1 = $$2 = ""; print substr($$0, 3), "blendfold" }' spice/blendfold.spice); \
+	echo "instance: $$instance"; echo "ports:    $$ports"; \
+	test -n "$$ports" && test "$$instance" = "$$ports" || { echo "xschem/blendfold.sym does not match .subckt blendfold"; exit 1; }; \
+	echo "xschem/blendfold.sym matches .subckt blendfold"
+
 # Convert the 4.375 MHz sine once at the typical corner
 conversion: all
 	signoff sim signoff/blendfold.toml conversion --corner tt
@@ -108,6 +121,10 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Draw the datasheet plots from a finished sign-off run; needs matplotlib
+plots:
+	$(PYTHON) tools/plots.py build/signoff/blendfold
 
 check: all test signoff
 
