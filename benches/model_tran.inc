@@ -11,10 +11,12 @@ rclk clk_source clk 50
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* Input in LSB: -28.5 from the start, +28.5 for the second sample, then a
-* ramp of 2 LSB/ns that crosses zero at the third falling clock edge
+* Input in LSB: -28.5 from the start, then +2, +10, +6 and +14, each on or
+* next to crossings of its own fine signals, then a ramp of 2 LSB/ns that
+* crosses zero at the sixth falling clock edge
 .param lsb=15.625m
-vvd vd 0 pwl(0 {-28.5*lsb} 27n {-28.5*lsb} 27.2n {28.5*lsb} 52n {28.5*lsb} 52.2n {-21.1*lsb} 72n {18.5*lsb})
+vvd vd 0 pwl(0 {-28.5*lsb} 27n {-28.5*lsb} 27.2n {2*lsb} 52n {2*lsb} 52.2n {10*lsb} 77n {10*lsb} 77.2n {6*lsb}
++ 102n {6*lsb} 102.2n {14*lsb} 127n {14*lsb} 127.2n {-21.1*lsb} 147n {18.5*lsb})
 vcm cm 0 1.0
 einp inp_source cm vd 0 0.5
 einn inn_source cm vd 0 -0.5
@@ -80,13 +82,28 @@ coffset offset_out 0 5f
 .option klu method=gear
 .control
 set num_threads=1
-save v(vd) v(clk) v(cclk) v(hp) v(hn) v(s1p) v(s1n) v(s10p) v(s10n) v(offset_out) v(diff)
+save v(vd) v(clk) v(cclk) v(hp) v(hn) v(offset_out) v(diff)
+save v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n) v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
 echo "model: hold and comparator transient"
-tran 25p 106n 0 0.1n
+tran 25p 151n 0 0.1n
 let held = v(hp) - v(hn)
-let s1 = v(s1p) - v(s1n)
-let s10 = v(s10p) - v(s10n)
-linearize v(vd) v(clk) v(cclk) held s1 s10 v(offset_out)
-wrdata model_tran.txt v(vd) v(clk) v(cclk) held s1 s10 v(offset_out)
+let d0 = v(s0p) - v(s0n)
+let d1 = v(s1p) - v(s1n)
+let d2 = v(s2p) - v(s2n)
+let d3 = v(s3p) - v(s3n)
+let d4 = v(s4p) - v(s4n)
+let d5 = v(s5p) - v(s5n)
+let d6 = v(s6p) - v(s6n)
+let d7 = v(s7p) - v(s7n)
+let d8 = v(s8p) - v(s8n)
+let d9 = v(s9p) - v(s9n)
+let d10 = v(s10p) - v(s10n)
+let d11 = v(s11p) - v(s11n)
+let d12 = v(s12p) - v(s12n)
+let d13 = v(s13p) - v(s13n)
+let d14 = v(s14p) - v(s14n)
+let d15 = v(s15p) - v(s15n)
+linearize v(vd) v(clk) v(cclk) held v(offset_out) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+wrdata model_tran.txt v(vd) v(clk) v(cclk) held v(offset_out) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 echo "model: transient done"
 .endc

@@ -24,6 +24,7 @@ module blendfold_model (
     real hold_memory;
     real aperture_ns;
     real settling;
+    real node_offset [0:15];
     real comparator_offset;
     real noise_rms;
     real bias_startup_ns;
@@ -110,6 +111,8 @@ module blendfold_model (
         hold_memory = 0.0;
         aperture_ns = 0.0;
         settling = 1.0;
+        for (int i = 0; i < 16; i++)
+            node_offset[i] = 0.0;
         comparator_offset = 0.0;
         noise_rms = 0.0;
         bias_startup_ns = 100.0;
@@ -144,6 +147,8 @@ module blendfold_model (
                     aperture_ns = value;
                 else if (name == "settling")
                     settling = value;
+                else if (name == "node_offset")
+                    node_offset[index] = value;
                 else if (name == "comparator_offset")
                     comparator_offset = value;
                 else if (name == "noise_rms")
@@ -176,14 +181,15 @@ module blendfold_model (
     end
 
     // Comparators: decide on the rising edge, on the share of each signal
-    // that has settled since the reset; held in reset while en is low
+    // that has settled since the reset and what the reset leaves on it;
+    // held in reset while en is low
     always @(posedge clk or negedge en) begin
         if (!en) begin
             fine <= '0;
             coarse <= '0;
         end else begin
             for (int i = 0; i < 16; i++)
-                fine[i] <= settling * fine_signal(i, held) + comparator_offset > 0.0;
+                fine[i] <= settling * fine_signal(i, held) + node_offset[i] + comparator_offset > 0.0;
             for (int b = 0; b < 3; b++)
                 coarse[b] <= coarse_signal(b, held) > 0.0;
         end

@@ -164,24 +164,54 @@ def edges(times, wave, level, rising):
 
 
 OFFSET_LEVELS = [-0.6e-3, -0.2e-3, 0.2e-3, 0.6e-3]
-HOLD_LEVELS = [-28.5 * LSB, 28.5 * LSB]
+HOLD_LEVELS = [-28.5 * LSB, 2 * LSB, 10 * LSB, 6 * LSB, 14 * LSB]
 RAMP_SLOPE = 2 * LSB / 1e-9
-RAMP_ZERO = 62.75e-9
+RAMP_ZERO = 137.75e-9
+SAMPLES = len(HOLD_LEVELS) + 1
+
+
+def comparator_offset(decisions, levels=OFFSET_LEVELS):
+    """Input offset from decisions on rising input levels: minus the midpoint where they step from 0 to 1."""
+    if len(decisions) != len(levels):
+        raise ValueError(f"{len(decisions)} decisions for {len(levels)} levels")
+    flips = [k for k in range(len(levels) - 1) if decisions[k] != decisions[k + 1]]
+    if len(flips) != 1 or decisions[flips[0]] != 0:
+        raise ValueError(f"the decisions on {levels[0] * 1e3:+.1f} to {levels[-1] * 1e3:+.1f} mV do not step once "
+                         f"from 0 to 1: {decisions}")
+    return -(levels[flips[0]] + levels[flips[0] + 1]) / 2
+
+
+def strobe_fit(settled, at_strobe):
+    """One settled share for every signal and an offset for each, from rows of signals and columns of samples.
+
+    Fits at_strobe = share x settled + offset of its row by least squares.
+    """
+    settled, at_strobe = np.asarray(settled, float), np.asarray(at_strobe, float)
+    if settled.ndim != 2 or settled.shape != at_strobe.shape or settled.shape[1] < 2:
+        raise ValueError(f"expected matching rows of two or more samples, got {settled.shape} and {at_strobe.shape}")
+    spread = settled - settled.mean(axis=1, keepdims=True)
+    if np.sum(spread ** 2) < 1e-12:
+        raise ValueError("the settled values do not spread, so no share can be fitted")
+    share = float(np.sum(spread * (at_strobe - at_strobe.mean(axis=1, keepdims=True))) / np.sum(spread ** 2))
+    if not 0.2 < share < 1.5:
+        raise ValueError(f"a settled share of {share:.3f} at the strobe is not a settling signal")
+    return share, at_strobe.mean(axis=1) - share * settled.mean(axis=1)
 
 
 def measure_dynamic(folder, header, netlist, vdd):
     """Hold gain, memory and aperture, folder settling at the strobe and comparator offset from one transient."""
     run_ngspice(folder, "model_tran", "benches/model_tran.inc", header, netlist)
-    times, columns = read_columns(folder / "model_tran.txt", 7)
-    vd, clock, strobe_clock, held, s1, s10, offset_out = columns.T
+    times, columns = read_columns(folder / "model_tran.txt", 5 + FINE)
+    vd, clock, strobe_clock, held, offset_out = columns[:, :5].T
+    nodes = columns[:, 5:]
 
     # Sampling edges and strobes
     falls = edges(times, clock, vdd / 2, False)
     strobes = edges(times, strobe_clock, vdd / 2, True)
-    falls = falls[falls > 5e-9][:3]
-    strobes = strobes[strobes > 20e-9][:4]
-    if len(falls) < 3 or len(strobes) < 4:
-        raise ValueError(f"found {len(falls)} sampling edges and {len(strobes)} strobes, expected 3 and 4")
+    falls = falls[falls > 5e-9][:SAMPLES]
+    strobes = strobes[strobes > 20e-9][:SAMPLES]
+    if len(falls) < SAMPLES or len(strobes) < SAMPLES:
+        raise ValueError(f"found {len(falls)} sampling edges and {len(strobes)} strobes, expected {SAMPLES} of each")
     held_values = [float(np.interp(fall + 1e-9, times, held)) for fall in falls]
     print("model: held (LSB) " + " ".join(f"{value / LSB:+.3f}" for value in held_values))
 
@@ -189,34 +219,37 @@ def measure_dynamic(folder, header, netlist, vdd):
     # memory of the previous sample and the aperture delay on the ramp
     hold_gain = held_values[0] / HOLD_LEVELS[0]
     memory = (held_values[1] - hold_gain * HOLD_LEVELS[1]) / (held_values[0] - hold_gain * HOLD_LEVELS[1])
-    effective = RAMP_ZERO + held_values[2] / (hold_gain * RAMP_SLOPE)
-    aperture = effective - falls[2]
+    effective = RAMP_ZERO + held_values[-1] / (hold_gain * RAMP_SLOPE)
+    aperture = effective - falls[-1]
 
-    # Settling of S1 and S10 from their reset to the strobe, 2.5 LSB above
-    # their crossings, against their DC values
+    # Each fine signal at the strobe against its DC value for the same held
+    # input: the share that has settled since the reset, and, from the
+    # sample nearest its crossing, what the reset and the comparators' kick
+    # leave on it. The first sample follows the operating point, not a
+    # strobe, so it gives no offset.
     sweep_vd, signals = read_columns(Path(folder) / "model_sweep.txt", FINE + COARSE)
-    fractions = []
-    for sample, (node, wave) in enumerate([(1, s1), (10, s10)]):
-        settled = float(np.interp(held_values[sample], sweep_vd, signals[:, node]))
-        fractions.append(float(np.interp(strobes[sample] - 50e-12, times, wave)) / settled)
-    settling = sum(fractions) / 2
-    print("model: settled share at the strobe, S1 and S10: " + " ".join(f"{share:.3f}" for share in fractions))
+    settled = np.array([[np.interp(value, sweep_vd, signals[:, i]) for value in held_values] for i in range(FINE)])
+    at_strobe = np.array([[np.interp(strobe - 50e-12, times, nodes[:, i]) for strobe in strobes] for i in range(FINE)])
+    settling = strobe_fit(settled, at_strobe)[0]
+    node_offset = np.zeros(FINE)
+    for i in range(FINE):
+        nearest = 1 + int(np.argmin(np.abs(settled[i, 1:])))
+        node_offset[i] = at_strobe[i, nearest] - settling * settled[i, nearest]
+    print(f"model: settled share at the strobe {settling:.3f}")
+    print("model: offset at the strobe (mV) " + " ".join(f"{offset * 1e3:+.2f}" for offset in node_offset))
 
     # Comparator threshold from its decisions on the ideal steps
-    decisions = [int(np.interp(strobe + 5e-9, times, offset_out) > vdd / 2) for strobe in strobes]
+    decisions = [int(np.interp(strobe + 5e-9, times, offset_out) > vdd / 2) for strobe in strobes[:len(OFFSET_LEVELS)]]
     print("model: comparator decisions " + " ".join(map(str, decisions)))
-    flips = [k for k in range(3) if decisions[k] != decisions[k + 1]]
-    if len(flips) != 1 or decisions[flips[0]] != 0:
-        raise ValueError(f"the comparator's decisions on -0.6 to +0.6 mV do not step once from 0 to 1: {decisions}")
-    offset = -(OFFSET_LEVELS[flips[0]] + OFFSET_LEVELS[flips[0] + 1]) / 2
+    offset = comparator_offset(decisions)
 
     result = {"hold_gain": hold_gain, "hold_memory": memory, "aperture": aperture, "settling": settling,
-              "comparator_offset": offset}
+              "node_offset": node_offset, "comparator_offset": offset}
     for name, value in result.items():
-        if not math.isfinite(value):
+        if not np.all(np.isfinite(value)):
             raise ValueError(f"{name} is not finite")
     print(f"model: hold gain {hold_gain:.4f}, memory {memory:.4f}, aperture {aperture * 1e9:.3f} ns, "
-          f"settling at the strobe {settling:.3f}, comparator offset {offset * 1e3:+.2f} mV")
+          f"comparator offset {offset * 1e3:+.2f} mV")
     return result
 
 
@@ -233,8 +266,10 @@ def write_parameters(path, parameters, noise_rms=0.0):
     lines += [f"interpolation_error {j} {error:.9g}" for j, error in enumerate(parameters["interpolation"])]
     lines += [f"coarse_error {b} {error:.9g}" for b, error in enumerate(parameters["coarse"])]
     lines += [f"hold_gain 0 {parameters['hold_gain']:.9g}", f"hold_memory 0 {parameters['hold_memory']:.9g}",
-              f"aperture_ns 0 {parameters['aperture'] * 1e9:.9g}", f"settling 0 {parameters['settling']:.9g}",
+              f"aperture_ns 0 {parameters['aperture'] * 1e9:.9g}",
               f"comparator_offset 0 {parameters['comparator_offset']:.9g}", f"noise_rms 0 {noise_rms:.9g}"]
+    lines += [f"settling 0 {parameters['settling']:.9g}"]
+    lines += [f"node_offset {i} {offset:.9g}" for i, offset in enumerate(parameters["node_offset"])]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
