@@ -15,9 +15,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists logic layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion signoff plots check clean
+.PHONY: all netlists logic flow layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion signoff plots check clean
 
-all: netlists logic layout
+all: netlists logic flow layout
 
 # Netlist each leaf cell; xschem needs a .xschem folder in HOME
 netlists: $(NETLISTS)
@@ -73,6 +73,13 @@ build/logic/blendfold_logic.xspice.spice: build/logic/blendfold_logic.spice synt
 	SYNTH_OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/gates.log -c synth/blendfold_logic_gates.tcl
 	$(PYTHON) tools/netlist_xspice.py build/logic/blendfold_logic.cells.json build/logic/blendfold_logic.gates.json \
 	    $(KIT_LIBERTY) $@ --start edges=16
+
+# Place and route the logic with the stock OpenROAD flow, then time the
+# routed layout at the slow and fast corners, one session each
+flow: build/flow/report/route.rpt
+
+build/flow/report/route.rpt: rtl/blendfold_logic.sv $(wildcard flow/*)
+	flow/run.sh
 
 # Tests of the project's own code
 test: unit-test logic-test schematic-test symbol-test
