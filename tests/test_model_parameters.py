@@ -83,6 +83,20 @@ class FolderFitTest(unittest.TestCase):
             self.assertLess(abs(found - j), 0.5, f"transition {j}")
 
 
+    def test_interpolation_error_moves_its_crossing(self):
+        print("an interpolation error of +0.3 LSB moves the crossing of S5 at 37, and no other")
+        folders = [(-0.145, 11.2 * LSB, 0.0), (-0.12, 10.15 * LSB, 0.12), (-0.142, 10.85 * LSB, 0.142),
+                   (-0.12, 10.15 * LSB, 0.12)]
+        static = {"taps": model.IDEAL_TAPS, "folders": folders, "interpolation": np.zeros(65)}
+        vd = np.arange(-40.0, 40.0, 1 / 32) * LSB
+        x = vd / LSB + 32
+        before = model.model_fine_signal(vd, static, 5)
+        static["interpolation"][37] = 0.3
+        after = model.model_fine_signal(vd, static, 5)
+        self.assertAlmostEqual(model.crossing(x, after, 37) - model.crossing(x, before, 37), 0.3, delta=0.01)
+        self.assertAlmostEqual(model.crossing(x, after, 21), model.crossing(x, before, 21), places=9)
+
+
 class ComparatorOffsetTest(unittest.TestCase):
 
     def test_step_in_the_middle(self):

@@ -96,6 +96,17 @@ def fine_signals(vd, taps, folders):
     return [((4 - k) * outputs[i // 4] + k * outputs[i // 4 + 1]) / 4 for i in range(FINE) for k in [i % 4]]
 
 
+def model_fine_signal(vd, static, i):
+    """Si of the model at the measured taps, shifted by the interpolation error of its crossing nearest vd."""
+    vd = np.atleast_1d(np.asarray(vd, float))
+    fold = np.clip(np.floor((vd / LSB + 32 - i) / 16 + 0.5), 0, (64 - i) // 16).astype(int)
+    shift = np.asarray(static["interpolation"])[i + 16 * fold] * LSB
+    result = np.empty_like(vd)
+    for k, (value, offset) in enumerate(zip(vd, shift)):
+        result[k] = fine_signals(np.array([value - offset]), static["taps"], static["folders"])[i][0]
+    return result
+
+
 def measure_static(folder, header, netlist):
     """Ladder taps, folder fits, interpolation and coarse crossing errors from one DC run."""
     run_ngspice(folder, "model_dc", "benches/model_dc.inc", header, netlist)
@@ -198,7 +209,7 @@ def strobe_fit(settled, at_strobe):
     return share, at_strobe.mean(axis=1) - share * settled.mean(axis=1)
 
 
-def measure_dynamic(folder, header, netlist, vdd):
+def measure_dynamic(folder, header, netlist, vdd, static):
     """Hold gain, memory and aperture, folder settling at the strobe and comparator offset from one transient."""
     run_ngspice(folder, "model_tran", "benches/model_tran.inc", header, netlist)
     times, columns = read_columns(folder / "model_tran.txt", 5 + FINE)
@@ -222,13 +233,12 @@ def measure_dynamic(folder, header, netlist, vdd):
     effective = RAMP_ZERO + held_values[-1] / (hold_gain * RAMP_SLOPE)
     aperture = effective - falls[-1]
 
-    # Each fine signal at the strobe against its DC value for the same held
-    # input: the share that has settled since the reset, and, from the
-    # sample nearest its crossing, what the reset and the comparators' kick
-    # leave on it. The first sample follows the operating point, not a
-    # strobe, so it gives no offset.
-    sweep_vd, signals = read_columns(Path(folder) / "model_sweep.txt", FINE + COARSE)
-    settled = np.array([[np.interp(value, sweep_vd, signals[:, i]) for value in held_values] for i in range(FINE)])
+    # Each fine signal at the strobe against the model's static value for
+    # the same held input and the ladder's taps: the share that has settled
+    # since the reset, and, from the sample nearest its crossing, what the
+    # reset and the comparators' kick leave on it. The first sample follows
+    # the operating point, not a strobe, so it gives no offset.
+    settled = np.array([model_fine_signal(held_values, static, i) for i in range(FINE)])
     at_strobe = np.array([[np.interp(strobe - 50e-12, times, nodes[:, i]) for strobe in strobes] for i in range(FINE)])
     settling = strobe_fit(settled, at_strobe)[0]
     node_offset = np.zeros(FINE)
@@ -255,7 +265,8 @@ def measure_dynamic(folder, header, netlist, vdd):
 
 def measure(folder, header, netlist, vdd):
     """Every parameter of the model at the sign-off corner, from the block runs."""
-    return measure_static(folder, header, netlist) | measure_dynamic(folder, header, netlist, vdd)
+    static = measure_static(folder, header, netlist)
+    return static | measure_dynamic(folder, header, netlist, vdd, static)
 
 
 def write_parameters(path, parameters, noise_rms=0.0):
