@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,14 +15,11 @@ TAPS = 25
 FINE = 16
 COARSE = 3
 
-# Transitions of the cells of each folder; F1 to F3 also carry a balancing cell
-FOLDER_CELLS = [
-    [-16, 0, 16, 32, 48, 64, 80],
-    [-12, 4, 20, 36, 52, 68],
-    [-8, 8, 24, 40, 56, 72],
-    [-4, 12, 28, 44, 60, 76],
-]
-COARSE_CELLS = [16, 32, 48]
+# Transitions of the cells of each folder, as the schematic draws them; F1
+# to F3 also carry a balancing cell
+sys.path.insert(0, str(ROOT / "xschem"))
+from folding_stage import COARSE_TRANSITIONS as COARSE_CELLS, FOLDER_CELLS  # noqa: E402
+
 IDEAL_TAPS = 1.0 + (np.arange(TAPS) - 12) * 2 * LSB
 
 
