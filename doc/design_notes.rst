@@ -111,11 +111,11 @@ The whole converter holds 2186 transistors: 1071 in the analog blocks (the
 nineteen comparators count 646 of them) and 1115 in the 88 kit cells of the
 logic. The drawn folding stage measures 642 um by 115 um.
 
-The times below are the wall time of each ngspice run in the whole
-``make check`` run of commit d964def on a clean clone with an empty HOME,
-taken from the times of each run's files. Eight single-threaded runs shared
-eight cores, so each is close to that run's CPU time. A bench's minutes in
-the configuration stay at three times its longest run or more.
+The times below are the wall time of each run in the whole ``make check``
+run of commit 2147703 on a clean clone with an empty HOME, taken from the
+times of each run's files. Eight single-threaded runs shared eight cores,
+so each is close to that run's CPU time. A bench's minutes in the
+configuration stay at three times its longest run or more.
 
 .. list-table::
    :header-rows: 1
@@ -126,76 +126,103 @@ the configuration stay at three times its longest run or more.
      - ss_cold
      - ff_hot
      - All runs
-   * - conversion (74 clocks, XSPICE logic)
+   * - conversion (74 clocks, XSPICE logic), at tt with the model
      - 3
-     - 9.1 min
-     - 9.5 min
-     - 9.1 min
-     - 27.7 min
+     - 12.2 min
+     - 10.3 min
+     - 9.8 min
+     - 32.3 min
    * - wake (en case of 20 clocks, supply ramp of 23)
      - 3
+     - 8.4 min
+     - 8.7 min
      - 8.0 min
-     - 8.6 min
-     - 7.8 min
-     - 24.4 min
+     - 25.1 min
    * - offset (three DC points and eleven bisection steps)
      - 30
-     - 0.5 to 1.3 min each
-     -
-     -
-     - 24.8 min
+     - 0.7 to 1.5 min each
+     - 
+     - 
+     - 28.8 min
    * - codes (45 clocks, XSPICE logic)
      - 3
-     - 5.5 min
-     - 5.8 min
-     - 5.3 min
-     - 16.6 min
+     - 6.0 min
+     - 6.2 min
+     - 5.9 min
+     - 18.2 min
+   * - model (DC sweep, 151 ns transient, two Icarus records)
+     - 3
+     - 3.3 min
+     - 3.7 min
+     - 3.9 min
+     - 10.9 min
+   * - model under the planted ladder fault
+     - 3
+     - 2.4 min
+     - 2.3 min
+     - 3.1 min
+     - 7.8 min
    * - active (28 clocks)
      - 1
-     - 6.5 min
-     -
-     -
-     - 6.5 min
+     - 6.7 min
+     - 
+     - 
+     - 6.7 min
    * - stuck_bias (18 clocks, XSPICE logic)
      - 3
-     - 2.2 min
+     - 2.4 min
      - 2.2 min
      - 2.1 min
-     - 6.5 min
+     - 6.7 min
    * - powerdown (300 ns, two supplies at 85 C)
      - 6
      - 0.8 and 0.7 min
-     - 0.8 and 0.7 min
+     - 0.7 and 0.8 min
      - 0.6 and 0.6 min
      - 4.2 min
-   * - powerdown under the planted ladder fault
+   * - powerdown under the planted ladder enable fault
      - 6
-     -
-     -
-     -
-     - 4.4 min
+     - 
+     - 
+     - 
+     - 3.4 min
    * - bias, comparator, hold, sample_hold, reference_ladder
      - 3 each
-     - 1.1 min or less
-     -
-     -
-     - 7.0 min
+     - 1.2 min or less
+     - 
+     - 
+     - 8.3 min
+   * - logic (Icarus), and under the planted encoder fault
+     - 1 and 1
+     - 4 s and 3 s
+     - 
+     - 
+     - 0.1 min
    * - folding_stage configuration (its bench)
      - 3
-     - 0.9 min
+     - 1.0 min
      - 1.0 min
      - 1.3 min
      - 3.3 min
 
-The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes
-(``/usr/bin/time`` on ``.ci/run``, 7567 s user and 87 s system), against the
-130 CPU-minutes aimed at, and its longest run, the conversion at ss_cold,
-took 9.5 minutes against 20. The margin is small: on this machine the same
-ngspice run took 19 to 23 CPU-seconds alone and 27 to 34 with seven others
-beside it (eight copies of one offset seed on the schematic, scratch runs),
-so the CPU time of a whole run moves with the load by more than that margin.
+The flow bench only reads the reports of ``make flow``, which took 2 min
+38 s of wall time and 2.6 CPU-minutes on one thread (``time make flow`` at
+commit 4d653a7, 145 s user and 13 s system). The whole run took 32 min 0 s
+of wall time and 161.4 CPU-minutes (``/usr/bin/time`` on ``.ci/run``,
+9576 s user and 110 s system), against the 170 CPU-minutes aimed at with
+the model, the logic bench and the flow, and its longest run, the
+conversion at tt with the model, took 12.2 minutes against 20. The margin
+is small: on this machine the same ngspice run took 19 to 23 CPU-seconds
+alone and 27 to 34 with seven others beside it (eight copies of one offset
+seed on the schematic, scratch runs), so the CPU time of a whole run moves
+with the load by more than that margin.
 
-The previous whole run, of commit 4c8b7ec, took 33 min 28 s and 198.2
+The previous whole run, of commit d964def, took 21 min 47 s and 127.6
+CPU-minutes without the model, logic and flow benches and the two new
+faults: conversion 27.7, wake 24.4, offset 24.8 and codes 16.6
+CPU-minutes.
+
+The run before it, of commit 4c8b7ec, took 33 min 28 s and 198.2
 CPU-minutes with the logic's transistors in every whole-converter bench and
 every record starting after the wake-up: conversion 62.0, wake 45.6
 (including a stuck-bias case of 24 clocks), codes 38.3 and offset 25.7
@@ -209,8 +236,8 @@ four clocks after ready in the en case (500 ns) and three clocks after it in
 the supply ramp at ss_cold (575 ns), and the stuck-bias record at 450 ns,
 two clocks after ready would rise with a running bias.
 
-Between the two whole runs the staircase read the same codes at every
-corner. The sine records read four to five of 64 codes one apart at each
+Between the runs of commits 4c8b7ec and d964def the staircase read the
+same codes at every corner. The sine records read four to five of 64 codes one apart at each
 corner, and the SNDR 33.99, 34.36 and 33.53 dB at tt, ss_cold and ff_hot
 against 34.44, 35.03 and 34.21 dB. Those are the decisions within about a
 millivolt of a crossing that the time-step control moves (Time step and
@@ -362,6 +389,130 @@ Time step and close decisions
    near a crossing can flip between runs. The offset bench keeps its
    0.1 ns step. The whole-converter decks keep 0.5 ns, and their SNDR
    figures carry about a decibel of this spread.
+
+Real-number model
+-----------------
+
+``model/blendfold_model.sv`` builds each folder as the sum of its cells,
+each a tanh of the input less the cell's centre Vr(+m) - Vr(-m), alternating
+in sign, with the folder's swing, linear range and offset (the balancing
+cell). The sixteen fine signals interpolate linearly between the folders
+(F3 towards the inverted F0), and each is shifted by the interpolation
+error of its crossing nearest the input. A comparator decides on the share
+of its signal that has settled by the strobe plus the offset left on it
+there. The hold samples after an aperture delay with a gain and a memory of
+the previous sample, and the logic is the real ``rtl/blendfold_logic.sv``.
+Without a parameter file the model takes ideal taps, cells of 10 LSB
+linear range and no errors. The logic bench runs it so.
+
+The model bench measures the parameters at its corner with nominal devices
+in two ngspice runs on the sign-off netlists, the folding stage extracted:
+
+* ``benches/model_dc.inc``: the reference ladder's 25 taps at DC, and a DC
+  sweep of the folding stage with ideal taps and 8 uA tails from -40 to
+  +40 LSB in quarter-LSB steps. Each folder output (S0, S4, S8, S12) is
+  fitted by least squares. The fit's crossings against the swept ones give
+  the interpolation error of each of the 65 transitions, and the coarse
+  crossings give the coarse errors.
+* ``benches/model_tran.inc``: the converter without its logic for 151 ns,
+  with a 0.1 ns maximum step. Six samples give the hold's gain (the first,
+  which follows its own level), its memory (the step from -28.5 to +2 LSB)
+  and its aperture (a ramp of 2 LSB/ns through zero). The sixteen fine
+  signals at each strobe, against the model's static value at the ladder's
+  taps, give one settled share and, from the sample nearest each crossing,
+  each signal's offset. A twentieth comparator on ideal levels from -0.6 to
+  +0.6 mV gives the comparator's own offset.
+
+The DNL and missing codes come from a 16384-sample sine of 1021 cycles, 2 %
+over full scale, by ``tools/histogram.py``, and the near-Nyquist SNDR from
+4096 samples of 2047 cycles at -0.5 dBFS. The model bench adds no input
+noise, because its rows ask for nominal devices. At tt the bench's runs
+measured these parameters (``signoff sim signoff/blendfold.toml model
+--corner tt`` at commit 2147703):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+   * - Folder cell swing, F0 to F3
+     - -145.9, -120.8, -142.1 and -120.8 mV
+   * - Linear range, F0 to F3
+     - 11.15, 10.15, 10.85 and 10.15 LSB
+   * - Fit residual
+     - 0.28 to 0.90 mV rms
+   * - Interpolation error
+     - -0.12 to +0.12 LSB
+   * - Coarse crossing error
+     - -0.025 to +0.025 LSB
+   * - Ladder taps
+     - 0.62709 V to 1.37196 V (switch drops of 2.1 mV and 3.0 mV)
+   * - Hold gain, memory, aperture
+     - 1.0020, below 1e-4, 0.078 ns
+   * - Settled share at the strobe
+     - 0.846
+   * - Signal offsets at the strobe
+     - -0.86 to 0 mV
+   * - Comparator offset on ideal levels
+     - 0 (between -0.2 and +0.2 mV)
+
+It read dnl_lsb 0.2066, missing_codes 0 and sndr_nyquist_db 37.149 there.
+With the same parameters, the model's crossings are those of the DC sweep,
+because the interpolation error is taken against the fit itself, so the
+model's static DNL follows the folding stage's DC crossings (0.100 LSB from
+the sweep at tt) plus the signal offsets.
+
+Model agreement
+   The conversion bench runs the model at tt on the same 64 samples as the
+   transistors: the same sine, amplitude and phase, a record starting 64
+   clocks later (seven input periods), and the deck's 0.89 mV of input
+   noise. Three attempts missed the 1.5 dB limit:
+
+   1. Static folders, interpolation, ladder and hold, one settled share and
+      the comparator's offset on ideal levels: the model read 37.49 dB
+      against 33.99 dB on the transistors, a gap of 3.50 dB
+      (``signoff sim signoff/blendfold.toml conversion --corner tt`` at
+      commit 8b978df).
+   2. An offset for each fine signal from a line through its values at the
+      strobe of three samples far from most crossings: 32.31 dB, a gap of
+      1.68 dB (scratch run on the parameters of attempt 1's transient).
+      The offsets reached -5.7 mV and raised the model's DNL to 0.52 LSB,
+      but the signals nearest their crossings read offsets under 0.7 mV, so
+      the line had extrapolated the settling of large signals, and this
+      form was dropped.
+   3. Each signal's offset from the sample nearest its crossing, against
+      the model's static value at the ladder's taps: 37.58 dB. In the whole
+      run of commit 2147703 the transistors read 34.08 dB, a gap of
+      3.50 dB. One code of their record had moved by one since attempt 1,
+      after the logic was synthesised again with the MSB window of Over-range
+      below.
+
+   The transistor codes differ from floor(vd / LSB) + 32 of the input at
+   the sampling instant by one in 20 of the 64 samples, and 11 of those lie
+   0.16 to 0.74 LSB beyond the transition, where the model's codes differ
+   in 14 (attempt 3, same script). The DC crossings lie within 0.25 LSB,
+   the fine signals at the strobe within 0.9 mV of their settled share, and
+   the hold within 0.03 LSB, so the transistors' errors come from the
+   decision itself. A scratch copy of the tt conversion deck with a 0.1 ns
+   maximum step read 33.90 dB (10.5 CPU-minutes), against 33.99 dB with
+   0.5 ns, so they are not the time step. The comparators' kick onto
+   signals that are still settling at the strobe, and their regeneration on
+   a few millivolts, are the suspects that no block run measures yet. The
+   row stands in ``signoff/pending`` with its figure.
+
+Over-range
+   The logic bench's ramp from -40 to +40 LSB read code 22 or 23 from
+   7.25 LSB below full scale and code 40 or 41 from 7.25 LSB above it, on the
+   model with ideal parameters and with those of tt. The DC sweep of the
+   folding stage at tt shows the same on the transistors: code 23 at 7 LSB
+   below and code 40 at 7 LSB above. Beyond the range the end folds' fine
+   crossings lose their outer neighbours and drift by about 2 LSB, so the
+   fine position falls on the wrong side of the MSB window, whose split at
+   23 put over-range and a late coarse bit 8 LSB either way. The end folds'
+   window now sits 4 LSB further out (19 for no coarse bit set, 27 for all
+   three), which leaves 4 LSB of coarse error there and about 12 LSB of
+   over-range, and the middle folds keep 23. The logic bench then passed on
+   both parameter sets, and the Icarus test of ``make test`` still passes.
 
 Misses of the first whole run
 -----------------------------
@@ -683,3 +834,20 @@ End-fold codes
    runs of the section Misses of the first whole run later showed that this
    was wrong: the kick lasts well past 1.7 ns and is the cause, and the
    comparator now makes none (Comparator kick at the reset edge).
+
+Model parameters read as ideal
+   The first model read its parameter file with a case statement on a
+   string, which Icarus 13 compiles but cannot run: vvp printed an error on
+   every line, exited with 0, and the model ran on parameters other than
+   those of the file, which gave a histogram of six codes. The names are now
+   bit vectors compared with if, an unknown name stops the run, and the
+   record runner fails on any error that vvp prints.
+
+Signal offsets against the ideal-tap sweep
+   The model's transient first took each signal's offset at the strobe
+   against the DC sweep, which has ideal taps, while the transient runs on
+   the ladder. The ladder fault then moved those offsets by several
+   millivolts and the model read a DNL of 1.86 LSB and four missing codes
+   where its taps alone gave 0.69 LSB. The offsets are now taken against
+   the model's own static value at the ladder's taps, and the fault reads
+   0.69 LSB (scratch run at tt on the patched copy).

@@ -171,10 +171,11 @@ its netlists, benches and notes were read and its schematics were opened.
        current out of F0 and left it slow to settle. The whole run of
        commit eeeb6dd on the extracted folding stage reads sndr 34.44,
        35.03 and 34.21 dB and codes 0, 1 and 1 LSB at tt, ss_cold and
-       ff_hot. The codes row is met at its limit. At ff_hot ten outer codes
-       still read one code towards mid-scale, because the folding stage's
-       outer crossings sit up to 0.36 LSB outwards (design notes, Code
-       errors at ff_hot), and that is not fixed.
+       ff_hot. The codes row is met at its limit. At ff_hot ten codes
+       still read one code off, nine of them outer codes towards mid-scale,
+       because the folding stage's outer crossings sit up to 0.36 LSB
+       outwards (design notes, Code errors at ff_hot), and that is not
+       fixed.
      - The sndr and codes rows at every corner, and the codes_probe bench,
        which lists every wrong comparator decision of the staircase.
    * - F2
@@ -251,3 +252,50 @@ its netlists, benches and notes were read and its schematics were opened.
        reset_release and codes_probe benches keep the runs behind the new
        notes. Figures from runs that are not kept say so.
      - Reading the design notes.
+
+Findings of the model, logic bench and flow
+-------------------------------------------
+
+These came from the runs of the real-number model, the logic bench and the
+flow. No separate reviewer worked cases through the changed encoder window
+of M1: it changes a constant of the encoder, not the topology or the clock
+timing, and the logic bench and the Icarus test of ``make test`` are its
+only checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At vd = -39.25 LSB (7.25 LSB below full scale) the model reads code
+       23 with ideal parameters and with those of tt, and the folding
+       stage's DC sweep at tt gives code 23 at -39 LSB on the transistors,
+       because the end folds' fine crossings drift by about 2 LSB beyond
+       the range. The top end reads code 40 from +39.25 LSB.
+     - Serious
+     - The MSB window is 19 when no coarse bit is set and 27 when all three
+       are, and stays 23 otherwise, which keeps 4 LSB of coarse tolerance at
+       the end folds and about 12 LSB of over-range.
+     - The logic bench (a ramp from -40 to +40 LSB in quarter LSB, and
+       every fold boundary in eighth LSB).
+   * - M2
+     - The model reads 37.5 to 37.6 dB on the conversion record at tt where
+       the transistors read 34.0 dB, a gap of 3.5 dB against 1.5 dB.
+     - Serious
+     - Not fixed after three recorded attempts (design notes, Model
+       agreement). The transistors' code errors of up to 0.74 LSB are not
+       in any block run that the model takes its parameters from.
+     - The conversion bench's model_gap_db, which stands in
+       ``signoff/pending``.
+   * - M3
+     - Icarus ran the model with a parameter file it had not read, printed
+       an error on each line and exited with 0.
+     - Moderate
+     - The names are read as bit vectors, an unknown name stops the run,
+       and the record runner fails on any error that vvp prints.
+     - ``tools/model_parameters.py`` (run_record).

@@ -1,0 +1,315 @@
+blendfold datasheet
+===================
+
+blendfold is a 6-bit, 40 MS/s folding-and-interpolating ADC hard macro for
+SKY130. It converts a differential input of 1.0 V peak-to-peak around 1.0 V
+into an offset-binary code, and it is meant for short bursts: with enable
+low no bias, tail or ladder current flows, and after enable rises the ready
+flag marks the first valid code within 500 ns.
+
+A transmission-gate sample-and-hold drives a base-4 folding stage of four
+folders, whose outputs a resistive interpolator turns into sixteen fine
+zero crossings per fold. Three cells of the first folder give the coarse
+bits from the same devices and taps. Nineteen StrongARM comparators decide
+on the rising clock edge, and a small synthesised block encodes their
+outputs on the falling edge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, -40 C to 85 C
+   * - inp, inn
+     - in
+     - Differential input, 1.0 V peak-to-peak around 1.0 V
+   * - reft, refb
+     - in
+     - Reference top (1.375 V) and bottom (0.625 V)
+   * - clk
+     - in
+     - 40 MHz clock. The input is held on the falling edge
+   * - en
+     - in
+     - Enable. Low switches off every bias, tail and ladder current and
+       clears code and ready at once
+   * - code[5:0]
+     - out
+     - Offset-binary code, 0 while ready is low
+   * - ready
+     - out
+     - High from the sixteenth falling clk edge after en rises, once the
+       internal bias is good
+
+Transfer function and timing
+----------------------------
+
+With vd = v(inp) - v(inn) and one LSB = (reft - refb) / 48, which is
+15.625 mV with the references above, the code is floor(vd / LSB) + 32,
+held at 0 and 63 beyond the range. Inputs up to 8 LSB beyond full scale
+read 0 or 63 (the logic bench on the model). Larger inputs can fold back
+into the range.
+
+The input is sampled on the falling edge of clk. The comparators decide on
+the next rising edge, and the logic registers that code on the following
+falling edge, so a code appears one clock after its sample. The outputs
+change just after the falling edge, and you should read them on the rising
+edge.
+
+Raise en and keep clk running. ready rises on the sixteenth falling edge
+after en, and stays low until the bias is good, so the first code with
+ready high is valid. code reads 0 while ready is low. Dropping en clears
+code and ready at once and switches the analog blocks off. In power-down
+you may stop clk at either level.
+
+Driving the macro
+-----------------
+
+* Drive inp and inn from a source of 50 ohm or less, around a common mode
+  of 1.0 V.
+* Drive reft and refb from buffered references of 10 ohm or less. The
+  ladder draws about 40 uA from reft, and its switches open in power-down.
+* Give clk edges of about 0.5 ns and a duty cycle near 50 %, because the
+  folding stage settles in the low half of the period and the comparators
+  decide at its end.
+* Load each output with no more than 50 fF.
+
+Specification and measured figures
+----------------------------------
+
+Every figure below comes from the sign-off run of ``make check`` on a clean
+clone of commit 2147703, with the kit's models at three corners: tt
+(27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 85 C, 1.98 V).
+The source column says what was simulated. Transistors means every analog
+block on the kit's devices, with the folding stage extracted from its
+layout where it says so and the others from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - SNDR, 4.375 MHz at -0.5 dBFS, 64 points (dB)
+     - at least 32
+     - 34.08
+     - 34.36
+     - 33.53
+     - transistors, extracted folding stage, logic as XSPICE gates, seeded noise estimate
+   * - Code error over the staircase (LSB)
+     - at most 1
+     - 0
+     - 1
+     - 1
+     - transistors, extracted folding stage, logic as XSPICE gates
+   * - DNL, 16384-sample sine histogram (LSB)
+     - at most 0.5
+     - 0.21
+     - 0.43
+     - 0.17
+     - model, nominal devices, parameters from block runs at the corner
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, as for DNL
+   * - Offset of the centre crossing, sigma of 30 seeds (mV)
+     - at most 4.7
+     - 4.16
+     -
+     -
+     - transistors, extracted folding stage, other blocks from their schematics
+   * - Active current at 40 MS/s, vdd and reft (uA)
+     - at most 1000
+     - 770.2
+     -
+     -
+     - transistors with the logic cells, extracted folding stage
+   * - Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA)
+     - at most 10
+     - 0.27
+     - 0.033
+     - 2.75
+     - transistors with the logic cells, extracted folding stage
+   * - Wake, en rising or supply ramp to ready (ns)
+     - at most 500
+     - 413.6
+     - 439.2
+     - 378.2
+     - transistors with the logic cells, extracted folding stage
+   * - First code after ready against the settled code (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - transistors with the logic cells, extracted folding stage
+   * - Bias start-up to 99 % of the tail current (ns)
+     - at most 200
+     - 97.6
+     - 82.1
+     - 54.1
+     - bias schematic with every tail as load
+   * - Model SNDR against transistor SNDR (dB)
+     - at most 1.5
+     - 3.50 (missed)
+     -
+     -
+     - model and transistors on the same record
+   * - Near-Nyquist SNDR, 4096 points, stretch (dB)
+     - at least 30
+     - 37.15
+     - 37.03
+     - 36.94
+     - model
+   * - Power-down current at 85 C, stretch (uA)
+     - at most 2
+     - 0.27
+     - 0.033
+     - 2.75 (missed)
+     - as for the power-down row
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - RTL with the model in Icarus, ideal parameters
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - Setup slack, slow and fast corners with 5 % derate (ns)
+     - at least 0
+     - 0.875
+     -
+     -
+     - routed logic, OpenROAD
+   * - Hold slack, slow and fast corners with 5 % derate (ns)
+     - at least 0
+     - 0.127
+     -
+     -
+     - routed logic, OpenROAD
+   * - Detailed-route violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic, OpenROAD
+   * - Worst DC crossing error of the folding stage (LSB)
+     - at most 0.5
+     - 0.24
+     - 0.28
+     - 0.36
+     - extracted folding stage with ideal taps
+
+Every row is met but the model agreement and the power-down stretch goal.
+The SNDR record carries a seeded input-referred noise source of 0.89 mV,
+an estimate from ``.noise``, because transistor devices are silent in a
+transient run. The wake row is the worse of en rising (about 378 ns at
+every corner) and a supply ramp with en high. The DNL at ss_cold is set by
+the fine signals' offsets at the strobe, which are up to 1.8 mV there, where
+the settled share of each signal at the strobe is lowest (0.63).
+
+The project adds rows of its own for the blocks, on the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Transmission-gate resistance, 0.7 V to 1.3 V (ohm)
+     - at most 200
+     - 52.3
+     - 180.1
+     - 36.4
+     - sample-and-hold schematic
+   * - Hold error 1 ns into the hold (LSB)
+     - at most 0.25
+     - 0.016
+     - 0.032
+     - 0.006
+     - sample-and-hold schematic, extracted folding stage as load
+   * - Drop across a ladder power-down switch (mV)
+     - at most 3.75
+     - 2.63
+     - 2.38
+     - 2.97
+     - ladder schematic
+   * - Wrong comparator decisions at 1 mV and 20 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - comparator schematic
+   * - Early rises of ready
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors with the logic cells
+   * - Rises of ready with the bias stuck at zero current
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors, logic as XSPICE gates
+
+Plots
+-----
+
+The plots come from ``tools/plots.py`` on the same sign-off run
+(``make plots``), and the layout picture from ``tools/layout_png.py``.
+
+.. image:: spectrum_tt.png
+
+.. image:: dnl.png
+
+.. image:: staircase.png
+
+.. image:: wake.png
+
+.. image:: folding_stage_layout.png
+
+Using the macro
+---------------
+
+* ``spice/blendfold.spice`` holds the subcircuit ``blendfold``, with the
+  ports in the order of the table above. Include the leaf cells' netlists
+  (``make netlists``) and the logic's netlist (``make logic``) with it.
+* ``xschem/blendfold.sym`` places the macro in an xschem schematic. Add the
+  project's ``xschem`` folder to ``XSCHEM_USER_LIBRARY_PATH``.
+* ``model/blendfold_model.sv`` is the real-number model with the real
+  logic, for system simulations. It takes the differential input as a real
+  (``vd``) with clk and en, and reads its parameters from the file named by
+  ``+model_params=``, in the form that the model bench writes at each
+  corner (``model_params.txt`` in its run folder). Without one it is ideal.
+  Its SNDR reads about 3.5 dB above that of the transistors at tt.
+
+Known limits
+------------
+
+* The model's SNDR on the 4.375 MHz record is 3.5 dB above the
+  transistors' at tt, against an agreement limit of 1.5 dB, so its records
+  overstate the converter's dynamic accuracy.
+* At the crossed corners fs and ss at 85 C the folding stage's worst DC
+  crossing error is 0.61 and 0.55 LSB against 0.5.
+* The power-down current at ff_hot is 2.75 uA against the 2 uA stretch
+  goal.
+* The offset row is met on its 30 seeds, but the folder and comparator
+  parts add to about 4.9 mV, so another draw can miss 4.7 mV.

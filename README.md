@@ -26,24 +26,29 @@ A transmission-gate sample-and-hold drives the gates of a base-4 folding stage d
 
 ## Results
 
-Every figure below comes from the whole `make check` run of commit d964def on a clean clone (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench and in the offset bench, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The real-number model is not built yet.
+Every figure below comes from the whole `make check` run of commit 2147703 on a clean clone (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench, in the offset bench and in the model bench's block runs, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The datasheet (`doc/datasheet.rst`) lists every row with its source.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 33.99 | 34.36 | 33.53 | met |
-| Code error over the staircase (LSB) | at most 1 | 0 | 1 | 1 | met |
-| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 4.16 | | | met |
-| Active current at 40 MS/s (uA) | at most 1000 | 770 | | | met |
-| Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.27 | 0.033 | 2.75 | met (the 2 uA stretch goal is missed at ff_hot) |
-| Wake, en rising to ready (ns) | at most 500 | 413.6 | 439.2 | 378.2 | met (worse of en rising and a supply ramp with en high) |
-| First code after ready against the settled code (LSB) | at most 1 | 0 | 0 | 0 | met |
-| Bias start-up to 99 % of the tail current (ns) | at most 200 | 97.6 | 82.1 | 54.1 | met |
-| DNL, missing codes, model agreement, Nyquist SNDR | | | | | not built (model) |
-| Logic bench, reset test, slack, routing | | | | | not built (logic bench and flow) |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 34.08 | 34.36 | 33.53 | transistors | met |
+| Code error over the staircase (LSB) | at most 1 | 0 | 1 | 1 | transistors | met |
+| DNL, sine histogram (LSB) | at most 0.5 | 0.21 | 0.43 | 0.17 | model | met |
+| Missing codes | 0 | 0 | 0 | 0 | model | met |
+| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 4.16 | | | transistors | met |
+| Active current at 40 MS/s (uA) | at most 1000 | 770 | | | transistors | met |
+| Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.27 | 0.033 | 2.75 | transistors | met (the 2 uA stretch goal is missed at ff_hot) |
+| Wake, en rising to ready (ns) | at most 500 | 413.6 | 439.2 | 378.2 | transistors | met (worse of en rising and a supply ramp with en high) |
+| First code after ready against the settled code (LSB) | at most 1 | 0 | 0 | 0 | transistors | met |
+| Bias start-up to 99 % of the tail current (ns) | at most 200 | 97.6 | 82.1 | 54.1 | bias schematic | met |
+| Model SNDR against transistor SNDR (dB) | at most 1.5 | 3.50 | | | model and transistors | missed |
+| Near-Nyquist SNDR, 4096 points, stretch (dB) | at least 30 | 37.15 | 37.03 | 36.94 | model | met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
+| Setup and hold slack at the slow and fast corners (ns) | at least 0 | 0.875, 0.127 | | | routed logic | met |
+| Detailed-route violations | 0 | 0 | | | routed logic | met |
 
-The offset row is judged on the extracted folding stage. The same 30 seeds on the schematic of every block read 3.56 mV (`signoff sim signoff/blendfold.toml offset --schematic --samples 30`). Its margin is not real: a netlist that shifted the seeds' mismatch draws read 5.24 mV, and the folder and comparator parts add in quadrature to about 4.9 mV on either draw (design notes, Centre-crossing offset). The code error reaches its limit at ss_cold, where codes 60 and 61 read one high, and at ff_hot, where ten codes near the ends of the range read one code towards mid-scale. The whole run took 21 min 47 s of wall time and 127.6 CPU-minutes on eight cores.
+The offset row is judged on the extracted folding stage. The same 30 seeds on the schematic of every block read 3.56 mV (`signoff sim signoff/blendfold.toml offset --schematic --samples 30`). Its margin is not real: a netlist that shifted the seeds' mismatch draws read 5.24 mV, and the folder and comparator parts add in quadrature to about 4.9 mV on either draw (design notes, Centre-crossing offset). The code error reaches its limit at ss_cold, where codes 60 and 61 read one high, and at ff_hot, where ten codes read one code off, nine of them towards mid-scale. The model agreement is missed after three recorded attempts: the transistor codes carry errors of up to 0.74 LSB that none of the model's block runs shows (design notes, Model agreement). The whole run took 32 min 0 s of wall time and 161.4 CPU-minutes on eight cores, and all three planted faults of `signoff/blendfold.toml` and the layout fault of `signoff/folding_stage.toml` were caught.
 
-The SNDR record carries a seeded input-referred noise source of 0.89 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the CPU time of each bench and each design failure with its cause and fix.
+The SNDR record carries a seeded input-referred noise source of 0.89 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the model's parameters, the CPU time of each bench and each design failure with its cause and fix.
 
 ## Folding stage layout
 
@@ -57,7 +62,7 @@ The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, 
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on this machine and is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, with its reason.
 
-It also needs ngspice, xschem, Magic, Netgen, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`.
+It also needs ngspice, xschem, Magic, Netgen, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`. `make plots` also needs matplotlib, which `make check` does not use.
 
 Convert the 4.375 MHz sine once at the typical corner:
 
@@ -67,18 +72,24 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` netlists the xschem schematics, synthesises the logic onto sky130_fd_sc_hd and writes its transistor netlist and an XSPICE netlist of the same cells, draws and extracts the folding stage, runs the unit tests and the Icarus test of the logic on its RTL and on its flattened gates, and then runs `signoff run` on each configuration in `signoff/` (the whole converter and the folding stage on its own) and prints the pending list.
+`make check` netlists the xschem schematics, synthesises the logic onto sky130_fd_sc_hd and writes its transistor netlist and an XSPICE netlist of the same cells, places and routes the logic with the stock OpenROAD flow (`flow/run.sh`), draws and extracts the folding stage, runs the unit tests, the Icarus test of the logic on its RTL and on its flattened gates and the netlist test of the macro's symbol, and then runs `signoff run` on each configuration in `signoff/` (the whole converter and the folding stage on its own) and prints the pending list.
+
+Draw the datasheet's plots from a finished sign-off run:
+
+    make plots
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf-cell schematics and the generators that write them |
+| xschem | Leaf-cell schematics, the generators that write them, and the macro's symbol |
 | spice | The hand-written top level |
 | rtl, synth | The encoder and ready logic and its synthesis scripts |
+| flow | The OpenROAD flow script and constraints of the logic |
+| model | The real-number model of the converter |
 | layout | The Magic scripts that draw and extract the folding stage |
-| benches | ngspice testbenches |
+| benches | ngspice testbenches, and the Icarus testbenches of the model and the logic |
 | tools | Measurement scripts and the netlist writers |
 | tests | Unit tests, the logic testbench and planted faults |
 | signoff | The sign-off configurations, the locked limits and the pending list |
-| doc | The design review and the design notes |
+| doc | The datasheet, the design review, the design notes and the plots |
