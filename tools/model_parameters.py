@@ -78,7 +78,7 @@ def fit_folder(vd, measured, folder):
     for width in np.arange(0.5, 40.0, 0.05) * LSB:
         basis = folder_basis(vd, IDEAL_TAPS, folder, width)
         matrix = np.column_stack([basis, np.ones_like(vd)])
-        solution, residual, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
+        solution = np.linalg.lstsq(matrix, measured, rcond=None)[0]
         error = float(np.sum((matrix @ solution - measured) ** 2))
         if best is None or error < best[0]:
             best = (error, solution[0], width, solution[1])
@@ -148,13 +148,6 @@ def measure_static(folder, header, netlist):
     return {"taps": taps, "folders": folders, "interpolation": errors, "coarse": coarse}
 
 
-def sweep_crossings(folder):
-    """Measured fine crossings of the DC sweep, in LSB, for transitions 1 to 63."""
-    vd, signals = read_columns(Path(folder) / "model_sweep.txt", FINE + COARSE)
-    x = vd / LSB + 32
-    return np.array([crossing(x, signals[:, j % 16], j) for j in range(1, 64)])
-
-
 def environment_paths():
     """$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which sign-off sets for a command bench."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -167,8 +160,7 @@ def environment_paths():
 def edges(times, wave, level, rising):
     """Times at which a wave crosses a level in one direction, by linear interpolation."""
     above = wave > level
-    found = np.flatnonzero(above[1:] != above[:-1] if rising is None else (above[1:] & ~above[:-1]) if rising
-                           else (~above[1:] & above[:-1]))
+    found = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
     return np.array([times[k] + (times[k + 1] - times[k]) * (level - wave[k]) / (wave[k + 1] - wave[k]) for k in found])
 
 
