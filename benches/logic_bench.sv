@@ -98,7 +98,7 @@ module logic_bench;
         target = expected_code(lsb * LSB);
         nearest = $floor(lsb + 0.5);
         if ($abs(lsb - nearest) < 0.5 && nearest >= -31 && nearest <= 31)
-            check(code == target || code == target - 1 || code == target + 1 && lsb < nearest,
+            check(code == target || code == (lsb < nearest ? target + 1 : target - 1),
                   $sformatf("vd %0.3f LSB near a transition gives code %0d, expected %0d or its neighbour", lsb, code, target));
         else
             check(code == target, $sformatf("vd %0.3f LSB gives code %0d, expected %0d", lsb, code, target));
