@@ -457,6 +457,13 @@ measured these parameters (``signoff sim signoff/blendfold.toml model
      - 0 (between -0.2 and +0.2 mV)
 
 It read dnl_lsb 0.2066, missing_codes 0 and sndr_nyquist_db 37.149 there.
+In the whole run of commit 2147703 the hold's gain read 1.0118 at ss_cold
+and 1.0041 at ff_hot. At ss_cold the held input there reads 0.5 to 0.6 %
+high at +2 to +14 LSB against 1.2 % at -28.5 LSB, so the model's one gain
+overstates the hold at small inputs. With the ss_cold parameters (a scratch
+run of the logic bench) the model reads one code outwards at eleven code
+centres (codes 8, 11, 12, 14, 15, 47, 55 and 59 to 62), where the
+transistors' staircase at ss_cold reads codes 60 and 61 one high.
 With the same parameters, the model's crossings are those of the DC sweep,
 because the interpolation error is taken against the fit itself, so the
 model's static DNL follows the folding stage's DC crossings (0.100 LSB from
@@ -495,10 +502,23 @@ Model agreement
    the hold within 0.03 LSB, so the transistors' errors come from the
    decision itself. A scratch copy of the tt conversion deck with a 0.1 ns
    maximum step read 33.90 dB (10.5 CPU-minutes), against 33.99 dB with
-   0.5 ns, so they are not the time step. The comparators' kick onto
-   signals that are still settling at the strobe, and their regeneration on
-   a few millivolts, are the suspects that no block run measures yet. The
-   row stands in ``signoff/pending`` with its figure.
+   0.5 ns, so they are not the time step.
+
+   A scratch copy of the same deck that kept the held input, the sixteen
+   fine signals and the fine comparators' outputs (10.5 CPU-minutes at tt)
+   showed where they come from. Against the model's static value at the
+   held input, times the settled share, plus each signal's offset, the
+   signals within 30 mV of their crossing read 1.6 mV rms off at the strobe
+   (582 cases). The spread is 0.7 to 1.0 mV on S4 to S12 and 1.6 to 2.4 mV
+   on S13 to S3, around F0, whose cells also drive the coarse pairs through
+   Rc, with means from -0.8 to +1.8 mV. It does not follow the previous
+   sample (correlation -0.14). Four signals took the other sign than the
+   model at the strobe by 1.4 to 4.6 mV, and ten decisions went against an
+   input within 1 mV of zero, seven of them to 1. The model's transient
+   takes each signal's offset from one sample, so it has no such spread.
+   The next attempt is a longer block transient with several samples on
+   every crossing of S13 to S3, or less load on F0 in the circuit. The row
+   stands in ``signoff/pending`` with its figure.
 
 Over-range
    The logic bench's ramp from -40 to +40 LSB read code 22 or 23 from
