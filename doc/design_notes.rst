@@ -534,6 +534,24 @@ Over-range
    over-range, and the middle folds keep 23. The logic bench then passed on
    both parameter sets, and the Icarus test of ``make test`` still passes.
 
+Logic flow
+----------
+
+``flow/run.sh`` runs the stock OpenROAD flow on the RTL for sky130hd, with
+the slow corner at ss, -40 C and 1.60 V (slower than ss at 100 C at that
+supply) and the fast corner at ff, -40 C and 1.95 V, then times the routed
+design with its extracted parasitics at each corner alone, with the SDC and
+a derate of 0.95 early and 1.05 late. The SDC gives the comparator outputs
+3 ns after the rising edge to settle and holds them until the next one,
+wants the outputs 1.0 ns before the user's rising edge, and bounds en and
+bias_good, which are asynchronous, to 6 ns in place of recovery checks. In
+the whole run of commit 2147703 the worst setup slack was 0.875 ns (slow
+corner), the worst hold slack 0.127 ns (fast corner), and the router ended
+with no violation. The flow synthesises the
+RTL itself without the full-adder cells, whose pin access took most of the
+router's time, so its netlist is not the one that ``synth/`` writes for the
+transistor benches, and the two are not proved equal.
+
 Misses of the first whole run
 -----------------------------
 
