@@ -4,14 +4,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from codes_record import read_codes, window  # noqa: E402
-from model_parameters import (ROOT, compile_model, environment_paths, measure, run_record,  # noqa: E402
-                              write_parameters)
+from model_parameters import (ROOT, compile_model, environment_paths, measure, run_ngspice,  # noqa: E402
+                              run_record, write_parameters)
 from spectrum import sndr_db  # noqa: E402
 
 DECK = ROOT / "benches/conversion.sp"
@@ -43,19 +42,9 @@ def deck_parameter(path, name):
 
 
 def run_transistors(folder, header, netlist):
-    """Run the deck on the sign-off cells at the sign-off corner, and fail on any error."""
-    deck = folder / "conversion.sp"
-    text = ["* blendfold conversion on the sign-off cells", f'.include "{netlist}"', *deck_body(DECK),
-            f'.include "{header}"', ".end"]
-    deck.write_text("\n".join(text) + "\n")
-    log = folder / "conversion.log"
-    print("conversion: ngspice conversion.sp", flush=True)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    bad = [line for line in log.read_text(errors="replace").splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted)", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{log}: ngspice failed: {bad[0] if bad else f'exit code {done.returncode}'}")
+    """Run the deck on the sign-off cells, with the corner's header last so that its supply wins."""
+    run_ngspice(folder, "conversion", ["* blendfold conversion on the sign-off cells", f'.include "{netlist}"',
+                                       *deck_body(DECK), f'.include "{header}"', ".end"])
 
 
 def main():

@@ -29,21 +29,24 @@ def centre(taps, transition):
     return taps[12 + m] - taps[12 - m]
 
 
-def run_ngspice(folder, name, body_file, header, netlist):
-    """Run one block deck at the sign-off corner, and fail on any error."""
+def run_ngspice(folder, name, lines):
+    """Write a deck of these lines to the run folder, run it, and fail on any error."""
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* blendfold model, {name}\n.include \"{header}\"\n.include \"{netlist}\"\n"
-                    f".include \"{ROOT / body_file}\"\n.end\n")
+    deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
-    print(f"model: ngspice {deck.name}", flush=True)
+    print(f"{name}: ngspice {deck.name}", flush=True)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    bad = [line for line in log.read_text(errors="replace").splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted|failed!)", line)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"{log}: ngspice failed: {bad[0] if bad else f'exit code {done.returncode}'}")
-    return text
+
+
+def run_block(folder, name, body_file, header, netlist):
+    """Run one of the model's block decks at the sign-off corner."""
+    run_ngspice(folder, name, [f"* blendfold model, {name}", f'.include "{header}"', f'.include "{netlist}"',
+                               f'.include "{ROOT / body_file}"', ".end"])
 
 
 def read_columns(path, count):
@@ -99,15 +102,12 @@ def model_fine_signal(vd, static, i):
     vd = np.atleast_1d(np.asarray(vd, float))
     fold = np.clip(np.floor((vd / LSB + 32 - i) / 16 + 0.5), 0, (64 - i) // 16).astype(int)
     shift = np.asarray(static["interpolation"])[i + 16 * fold] * LSB
-    result = np.empty_like(vd)
-    for k, (value, offset) in enumerate(zip(vd, shift)):
-        result[k] = fine_signals(np.array([value - offset]), static["taps"], static["folders"])[i][0]
-    return result
+    return fine_signals(vd - shift, static["taps"], static["folders"])[i]
 
 
 def measure_static(folder, header, netlist):
     """Ladder taps, folder fits, interpolation and coarse crossing errors from one DC run."""
-    run_ngspice(folder, "model_dc", "benches/model_dc.inc", header, netlist)
+    run_block(folder, "model_dc", "benches/model_dc.inc", header, netlist)
     _, taps = read_columns(folder / "model_taps.txt", TAPS)
     taps = taps[0]
     vd, signals = read_columns(folder / "model_sweep.txt", FINE + COARSE)
@@ -201,7 +201,7 @@ def strobe_fit(settled, at_strobe):
 
 def measure_dynamic(folder, header, netlist, vdd, static):
     """Hold gain, memory and aperture, folder settling at the strobe and comparator offset from one transient."""
-    run_ngspice(folder, "model_tran", "benches/model_tran.inc", header, netlist)
+    run_block(folder, "model_tran", "benches/model_tran.inc", header, netlist)
     times, columns = read_columns(folder / "model_tran.txt", 5 + FINE)
     vd, clock, strobe_clock, held, offset_out = columns[:, :5].T
     nodes = columns[:, 5:]
