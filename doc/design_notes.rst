@@ -889,3 +889,11 @@ Signal offsets against the ideal-tap sweep
    where its taps alone gave 0.69 LSB. The offsets are now taken against
    the model's own static value at the ladder's taps, and the fault reads
    0.69 LSB (scratch run at tt on the patched copy).
+
+Signal offsets from the first sample
+   The model's transient first took each signal's offset from whichever of
+   its samples lay nearest the crossing. For S3 and S4 that was the first
+   sample, which follows the operating point rather than a strobe, and they
+   read -3.05 and -2.25 mV where later samples read under 0.5 mV. That
+   raised the model's DNL at tt to 0.52 LSB (scratch Icarus run). The first
+   sample now gives the hold's gain only.
