@@ -472,7 +472,7 @@ node s0p s0n [ring_x 0] [ring_x 1] $head_top 1 1 [ring_x 0] [expr {[ring_x 1] + 
 node s0n s0p [ring_x 30] [ring_x 31] $head_top 1 0 [ring_x 30] [expr {[ring_x 31] + 0.8}] 0
 
 # Link the two switch rows
-foreach x [list [expr {[ring_x 3] + $ring_step / 2}] [expr {[ring_x 5] + $ring_step / 2}]] y [list -9.2 -8.0] {
+foreach x [list [expr {[ring_x 5] + $ring_step / 2}] [expr {[ring_x 3] + $ring_step / 2}]] y [list -9.2 -8.0] {
     vwire m3 $x [expr {$bottom + $y}] [expr {$head_top - $y}]
     if {$y < -8.5} {
         stack $x [expr {$bottom + $y}]
@@ -530,6 +530,15 @@ node s0p s0n [dict get $ends s0p] [dict get $ends s0n] $bottom -1 0 [expr {[coar
 # Draw the upper switch row and lead its rails to the edge
 set x_right [expr {[coarse_x 7] + 3.0}]
 switch_row [expr {[ring_x -1] - 1.5}] [expr {[coarse_x 7] + 1.5}] $head_top 1
+
+# Shield the band from the rstb rail
+# Without it the lowest band line, s0p, coupled 4.2 fF to rstb against 0.7 fF on s0n, and each release of the
+# output reset kicked F0 by about 8 mV differentially.
+set y_shield [expr {$band_base - 1.5}]
+hwire m2 [expr {[ring_x -1] - 1.0}] [expr {[coarse_x 7] + 1.0}] $y_shield 0.6
+for {set x [expr {[ring_x -1] + 1.0}]} {$x < [coarse_x 7]} {set x [expr {$x + 20.0}]} {
+    via via1 $x [expr {$y_shield - 0.1}]
+}
 hwire m1 [expr {[coarse_x 7] + 1.0}] [expr {$x_right + 0.3}] $y_vdd 0.8
 hwire m2 [expr {[coarse_x 7] + 1.0}] [expr {$x_right + 0.3}] [expr {$head_top + 8.0}]
 port_label vdd m1 [expr {$x_right + 0.1}] $y_vdd
