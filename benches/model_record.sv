@@ -66,19 +66,17 @@ module model_record;
         #0.1 en = 1'b1;
     end
 
-    // Input: 1 ns steps, and 10 ps steps within 0.5 ns of each sampling edge
+    // Input: 10 ps steps from just before each sampling edge to 0.5 ns after
+    // it, the longest aperture that the model accepts. The model reads vd only
+    // then, so it is left alone in between, which halves the run time.
     initial begin
         real edge_at;
         #0;
         vd = source(0.0);
         for (int n = 0; ; n++) begin
             edge_at = FALL + PERIOD * n;
-            while ($realtime + 1.0 < edge_at - 0.5) begin
-                #1.0;
-                vd = source($realtime);
-            end
-            #(edge_at - 0.5 - $realtime);
-            repeat (101) begin
+            #(edge_at - 0.01 - $realtime);
+            repeat (52) begin
                 vd = source($realtime);
                 #0.01;
             end

@@ -30,6 +30,7 @@ module blendfold_model (
     real bias_startup_ns;
     int  noise_seed;
 
+    real         cell_centre [0:3][0:6];
     real         held;
     logic [15:0] fine;
     logic [2:0]  coarse;
@@ -51,7 +52,7 @@ module blendfold_model (
         real total;
         total = 0.0;
         for (int k = 0; k < (f == 0 ? 7 : 6); k++)
-            total += (k % 2 ? -1.0 : 1.0) * $tanh((v - centre(4 * f - 16 + 16 * k)) / cell_range[f]);
+            total += (k % 2 ? -1.0 : 1.0) * $tanh((v - cell_centre[f][k]) / cell_range[f]);
         return cell_swing[f] * total + folder_offset[f];
     endfunction
 
@@ -162,6 +163,11 @@ module blendfold_model (
             end
             $fclose(file);
         end
+
+        // Place each folder's cells at the taps once
+        for (int f = 0; f < 4; f++)
+            for (int k = 0; k < (f == 0 ? 7 : 6); k++)
+                cell_centre[f][k] = centre(4 * f - 16 + 16 * k);
         if (aperture_ns < 0.0 || aperture_ns > 0.5)
             $fatal(1, "model: aperture %f ns lies outside the 0 to 0.5 ns that the testbenches resolve", aperture_ns);
     end
