@@ -11,12 +11,8 @@ rclk clk_source clk 50
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* Input in LSB: -28.5 from the start, then +2, +10, +6 and +14, each on or
-* next to crossings of its own fine signals, then a ramp of 2 LSB/ns that
-* crosses zero at the sixth falling clock edge
-.param lsb=15.625m
-vvd vd 0 pwl(0 {-28.5*lsb} 27n {-28.5*lsb} 27.2n {2*lsb} 52n {2*lsb} 52.2n {10*lsb} 77n {10*lsb} 77.2n {6*lsb}
-+ 102n {6*lsb} 102.2n {14*lsb} 127n {14*lsb} 127.2n {-21.1*lsb} 147n {18.5*lsb})
+* The parameter script adds the input source vvd (a held level each clock,
+* then a ramp) and sets the stop time from its own list of levels
 vcm cm 0 1.0
 einp inp_source cm vd 0 0.5
 einn inn_source cm vd 0 -0.5
@@ -79,13 +75,15 @@ eoffsetn offset_n 0 vol='vcm - v(diff) / 2'
 xoffset offset_p offset_n cclk offset_out vdd 0 comparator
 coffset offset_out 0 5f
 
+* Device bypass is left off, because at tt it moved the shares at the strobe
+* by up to 0.04 and the offsets by up to 1.5 mV
 .option klu method=gear
 .control
 set num_threads=1
 save v(vd) v(clk) v(cclk) v(hp) v(hn) v(offset_out) v(diff)
 save v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n) v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
 echo "model: hold and comparator transient"
-tran 25p 151n 0 0.1n
+tran 25p {stop} 0 0.1n
 let held = v(hp) - v(hn)
 let d0 = v(s0p) - v(s0n)
 let d1 = v(s1p) - v(s1n)

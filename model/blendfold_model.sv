@@ -20,10 +20,13 @@ module blendfold_model (
     real folder_offset [0:3];
     real interpolation_error [0:64];
     real coarse_error [0:2];
-    real hold_gain;
+    real hold_level [0:15];
+    real hold_gain [0:15];
+    int  hold_levels;
+    int  hold_gains;
     real hold_memory;
     real aperture_ns;
-    real settling;
+    real folder_share [0:3];
     real node_offset [0:15];
     real comparator_offset;
     real noise_rms;
@@ -56,9 +59,10 @@ module blendfold_model (
         return cell_swing[f] * total + folder_offset[f];
     endfunction
 
-    // Fine signal Si: 4x interpolation from folder i/4 towards the next one
-    // (the inverted F0 after F3), shifted by the interpolation error of its
-    // crossing nearest v
+    // Fine signal Si at the strobe: 4x interpolation from folder i/4 towards
+    // the next one (the inverted F0 after F3), each folder times the share of
+    // it that has settled, shifted by the interpolation error of its crossing
+    // nearest v
     function automatic real fine_signal(input int i, input real v);
         int fold;
         int transition;
@@ -69,14 +73,28 @@ module blendfold_model (
         fold = fold < 0 ? 0 : fold > (64 - i) / 16 ? (64 - i) / 16 : fold;
         transition = i + 16 * fold;
         shifted = v - interpolation_error[transition] * LSB;
-        lower = folder(i / 4, shifted);
-        upper = i / 4 == 3 ? -folder(0, shifted) : folder(i / 4 + 1, shifted);
+        lower = folder_share[i / 4] * folder(i / 4, shifted);
+        if (i / 4 == 3)
+            upper = -folder_share[0] * folder(0, shifted);
+        else
+            upper = folder_share[i / 4 + 1] * folder(i / 4 + 1, shifted);
         return ((4 - i % 4) * lower + (i % 4) * upper) / 4.0;
     endfunction
 
     // Coarse signal b: the drain pair of the F0 cell at transition 16 (b + 1)
     function automatic real coarse_signal(input int b, input real v);
         return $tanh((v - centre(16 * (b + 1)) - coarse_error[b] * LSB) / cell_range[0]);
+    endfunction
+
+    // Hold gain at v: linear between the measured levels, flat beyond them
+    function automatic real gain_at(input real v);
+        if (v <= hold_level[0])
+            return hold_gain[0];
+        for (int k = 1; k < hold_levels; k++)
+            if (v <= hold_level[k])
+                return hold_gain[k - 1] + (hold_gain[k] - hold_gain[k - 1]) * (v - hold_level[k - 1])
+                    / (hold_level[k] - hold_level[k - 1]);
+        return hold_gain[hold_levels - 1];
     endfunction
 
     // Gaussian draw for the input-referred noise
@@ -108,10 +126,14 @@ module blendfold_model (
             interpolation_error[j] = 0.0;
         for (int b = 0; b < 3; b++)
             coarse_error[b] = 0.0;
-        hold_gain = 1.0;
+        hold_level[0] = 0.0;
+        hold_gain[0] = 1.0;
+        hold_levels = 1;
+        hold_gains = 1;
         hold_memory = 0.0;
         aperture_ns = 0.0;
-        settling = 1.0;
+        for (int f = 0; f < 4; f++)
+            folder_share[f] = 1.0;
         for (int i = 0; i < 16; i++)
             node_offset[i] = 0.0;
         comparator_offset = 0.0;
@@ -121,6 +143,8 @@ module blendfold_model (
         held = 0.0;
 
         if ($value$plusargs("model_params=%s", path)) begin
+            hold_levels = 0;
+            hold_gains = 0;
             file = $fopen(path, "r");
             if (file == 0)
                 $fatal(1, "model: cannot open %s", path);
@@ -140,14 +164,23 @@ module blendfold_model (
                     interpolation_error[index] = value;
                 else if (name == "coarse_error")
                     coarse_error[index] = value;
-                else if (name == "hold_gain")
-                    hold_gain = value;
+                else if (name == "hold_level" || name == "hold_gain") begin
+                    if (index < 0 || index > 15)
+                        $fatal(1, "model: %0s index %0d outside 0 to 15 in %0s", name, index, path);
+                    if (name == "hold_level") begin
+                        hold_level[index] = value;
+                        hold_levels = index + 1 > hold_levels ? index + 1 : hold_levels;
+                    end else begin
+                        hold_gain[index] = value;
+                        hold_gains = index + 1 > hold_gains ? index + 1 : hold_gains;
+                    end
+                end
                 else if (name == "hold_memory")
                     hold_memory = value;
                 else if (name == "aperture_ns")
                     aperture_ns = value;
-                else if (name == "settling")
-                    settling = value;
+                else if (name == "folder_share")
+                    folder_share[index] = value;
                 else if (name == "node_offset")
                     node_offset[index] = value;
                 else if (name == "comparator_offset")
@@ -162,6 +195,13 @@ module blendfold_model (
                     $fatal(1, "model: unknown parameter %0s in %0s", name, path);
             end
             $fclose(file);
+
+            // Check the hold gain's levels
+            if (hold_levels == 0 || hold_levels != hold_gains)
+                $fatal(1, "model: %0d hold levels and %0d hold gains in %0s", hold_levels, hold_gains, path);
+            for (int k = 1; k < hold_levels; k++)
+                if (hold_level[k] <= hold_level[k - 1])
+                    $fatal(1, "model: hold levels do not rise at index %0d in %0s", k, path);
         end
 
         // Place each folder's cells at the taps once
@@ -179,23 +219,24 @@ module blendfold_model (
     end
     assign bias_good = en && en_rises != 0 && bias_released == en_rises;
 
-    // Hold: sample on the falling edge after the aperture delay, keeping a
-    // share of the previous sample
+    // Hold: sample on the falling edge after the aperture delay with the gain
+    // at the input, keeping a share of the previous sample
     always @(negedge clk) begin
+        real gain;
         #(aperture_ns);
-        held = hold_gain * vd + hold_memory * (held - hold_gain * vd) + noise_rms * gaussian();
+        gain = gain_at(vd);
+        held = gain * vd + hold_memory * (held - gain * vd) + noise_rms * gaussian();
     end
 
-    // Comparators: decide on the rising edge, on the share of each signal
-    // that has settled since the reset and what the reset leaves on it;
-    // held in reset while en is low
+    // Comparators: decide on the rising edge, on the settled part of each
+    // signal and what the reset leaves on it; held in reset while en is low
     always @(posedge clk or negedge en) begin
         if (!en) begin
             fine <= '0;
             coarse <= '0;
         end else begin
             for (int i = 0; i < 16; i++)
-                fine[i] <= settling * fine_signal(i, held) + node_offset[i] + comparator_offset > 0.0;
+                fine[i] <= fine_signal(i, held) + node_offset[i] + comparator_offset > 0.0;
             for (int b = 0; b < 3; b++)
                 coarse[b] <= coarse_signal(b, held) > 0.0;
         end

@@ -90,19 +90,20 @@ def fit_folder(vd, measured, folder):
     return gain, width, offset, rms
 
 
-def fine_signals(vd, taps, folders):
-    """S0 to S15 of the model: four folders and the 4x interpolation between them."""
-    outputs = [gain * folder_basis(vd, taps, f, width) + offset for f, (gain, width, offset) in enumerate(folders)]
+def fine_signals(vd, taps, folders, shares=(1.0, 1.0, 1.0, 1.0)):
+    """S0 to S15 of the model: four folders, each times its settled share, and the 4x interpolation between them."""
+    outputs = [share * (gain * folder_basis(vd, taps, f, width) + offset)
+               for f, ((gain, width, offset), share) in enumerate(zip(folders, shares))]
     outputs.append(-outputs[0])
     return [((4 - k) * outputs[i // 4] + k * outputs[i // 4 + 1]) / 4 for i in range(FINE) for k in [i % 4]]
 
 
-def model_fine_signal(vd, static, i):
+def model_fine_signal(vd, static, i, shares=(1.0, 1.0, 1.0, 1.0)):
     """Si of the model at the measured taps, shifted by the interpolation error of its crossing nearest vd."""
     vd = np.atleast_1d(np.asarray(vd, float))
     fold = np.clip(np.floor((vd / LSB + 32 - i) / 16 + 0.5), 0, (64 - i) // 16).astype(int)
     shift = np.asarray(static["interpolation"])[i + 16 * fold] * LSB
-    return fine_signals(vd - shift, static["taps"], static["folders"])[i]
+    return fine_signals(vd - shift, static["taps"], static["folders"], shares)[i]
 
 
 def measure_static(folder, header, netlist):
@@ -165,10 +166,35 @@ def edges(times, wave, level, rising):
 
 
 OFFSET_LEVELS = [-0.6e-3, -0.2e-3, 0.2e-3, 0.6e-3]
-HOLD_LEVELS = [-28.5 * LSB, 2 * LSB, 10 * LSB, 6 * LSB, 14 * LSB]
+
+# Held inputs in LSB, one a clock. The first follows the operating point, so
+# it gives a gain free of memory but no strobe. The step to +28.5 LSB and back
+# gives the memory. With the others, each folder output lies beyond 25 mV of
+# either sign in three strobes or more, and every fine signal in two, which
+# the shares' fits need. A ramp of 2 LSB/ns through zero at the last sampling
+# edge follows.
+SAMPLE_LEVELS = [-28.5, 28.5, -28.5, 11, -24, 18, -12, 13, -8]
+PERIOD = 25e-9
+FIRST_FALL = 12.75e-9
+SAMPLES = len(SAMPLE_LEVELS) + 1
 RAMP_SLOPE = 2 * LSB / 1e-9
-RAMP_ZERO = 137.75e-9
-SAMPLES = len(HOLD_LEVELS) + 1
+RAMP_ZERO = FIRST_FALL + (SAMPLES - 1) * PERIOD
+STOP = SAMPLES * PERIOD + 1e-9
+LARGE = 0.01
+NEAR = 0.02
+
+
+def input_source(levels=SAMPLE_LEVELS):
+    """The vd source: each level from 2 ns after the rising edge before its sampling edge, then the ramp."""
+    points = [(0.0, levels[0] * LSB)]
+    for n in range(1, len(levels) + 1):
+        start = n * PERIOD + 2e-9
+        points.append((start, points[-1][1]))
+        if n < len(levels):
+            points.append((start + 0.2e-9, levels[n] * LSB))
+        else:
+            points += [(at, RAMP_SLOPE * (at - RAMP_ZERO)) for at in (start + 0.2e-9, STOP)]
+    return "vvd vd 0 pwl(" + " ".join(f"{time * 1e9:.6g}n {value:.9g}" for time, value in points) + ")"
 
 
 def comparator_offset(decisions, levels=OFFSET_LEVELS):
@@ -182,26 +208,102 @@ def comparator_offset(decisions, levels=OFFSET_LEVELS):
     return -(levels[flips[0]] + levels[flips[0] + 1]) / 2
 
 
-def strobe_fit(settled, at_strobe):
-    """One settled share for every signal and an offset for each, from rows of signals and columns of samples.
+def hold_curve(levels, held):
+    """Memory and the gain at each level from the held values of one constant level a clock.
 
-    Fits at_strobe = share x settled + offset of its row by least squares.
+    Each sample holds (1 - memory) x gain x level + memory x the previous held
+    value, the first one its own. A level that is held again after another
+    level tells memory and gain apart. Returns the memory, the distinct levels
+    in rising order and the gain at each.
+    """
+    levels, held = np.asarray(levels, float), np.asarray(held, float)
+    if levels.ndim != 1 or levels.shape != held.shape or len(levels) < 2:
+        raise ValueError(f"expected matching lists of two or more levels and held values, got {levels.shape} "
+                         f"and {held.shape}")
+    if not np.all(np.isfinite(levels) & np.isfinite(held)):
+        raise ValueError("a level or held value is not finite")
+    distinct, index = np.unique(levels, return_inverse=True)
+    if np.any(distinct == 0):
+        raise ValueError("a level of zero gives no gain")
+
+    # Previous held values of each repeated level must differ
+    previous = np.concatenate([held[:1], held[:-1]])
+    apart = sum(np.sum((previous[index == k] - previous[index == k].mean()) ** 2) for k in range(len(distinct)))
+    if math.sqrt(apart) < LSB:
+        raise ValueError("no level is held again after a level 1 LSB or more away, so memory and gain can't be "
+                         "told apart")
+
+    # Solve for each level's held value and the memory
+    matrix = np.zeros((len(levels), len(distinct) + 1))
+    matrix[np.arange(len(levels)), index] = 1.0
+    matrix[:, -1] = previous
+    solution = np.linalg.lstsq(matrix, held, rcond=None)[0]
+    memory = float(solution[-1])
+    if not -0.5 < memory < 0.5:
+        raise ValueError(f"a memory of {memory:.3f} is no hold")
+    return memory, distinct, solution[:-1] / ((1 - memory) * distinct)
+
+
+def hold_gain_at(vd, levels, gains):
+    """Gain at vd, linear between the measured levels and flat beyond them."""
+    return np.interp(vd, levels, gains)
+
+
+def share_fit(settled, at_strobe, large=LARGE):
+    """Settled share and offset of one signal, fitted as at_strobe = share x settled + offset by least squares.
+
+    At least two samples beyond +-large of each sign are needed, so that the
+    fit is well conditioned.
     """
     settled, at_strobe = np.asarray(settled, float), np.asarray(at_strobe, float)
-    if settled.ndim != 2 or settled.shape != at_strobe.shape or settled.shape[1] < 2:
-        raise ValueError(f"expected matching rows of two or more samples, got {settled.shape} and {at_strobe.shape}")
-    spread = settled - settled.mean(axis=1, keepdims=True)
-    if np.sum(spread ** 2) < 1e-12:
-        raise ValueError("the settled values do not spread, so no share can be fitted")
-    share = float(np.sum(spread * (at_strobe - at_strobe.mean(axis=1, keepdims=True))) / np.sum(spread ** 2))
+    if settled.ndim != 1 or settled.shape != at_strobe.shape:
+        raise ValueError(f"expected matching lists of samples, got {settled.shape} and {at_strobe.shape}")
+    if not np.all(np.isfinite(settled) & np.isfinite(at_strobe)):
+        raise ValueError("a sample is not finite")
+    if np.sum(settled > large) < 2 or np.sum(settled < -large) < 2:
+        raise ValueError(f"fewer than two samples beyond {large * 1e3:.0f} mV of each sign: "
+                         f"{np.sum(settled > large)} above, {np.sum(settled < -large)} below")
+    matrix = np.column_stack([settled, np.ones_like(settled)])
+    share, offset = np.linalg.lstsq(matrix, at_strobe, rcond=None)[0]
     if not 0.2 < share < 1.5:
         raise ValueError(f"a settled share of {share:.3f} at the strobe is not a settling signal")
-    return share, at_strobe.mean(axis=1) - share * settled.mean(axis=1)
+    return float(share), float(offset)
+
+
+def share_spread_pct(shares):
+    """100 x (largest share / smallest share - 1)."""
+    shares = np.asarray(shares, float)
+    if shares.ndim != 1 or len(shares) < 2 or not np.all(np.isfinite(shares)) or np.any(shares <= 0):
+        raise ValueError(f"expected two or more positive shares, got {shares}")
+    return 100 * (shares.max() / shares.min() - 1)
+
+
+def crossing_offsets(dynamic, at_strobe):
+    """Each signal's offset at the strobe against the model, from its sample nearest the crossing.
+
+    Takes rows of signals and columns of samples, and returns the offsets and
+    the sample each came from.
+    """
+    dynamic, at_strobe = np.asarray(dynamic, float), np.asarray(at_strobe, float)
+    if dynamic.ndim != 2 or dynamic.shape != at_strobe.shape or dynamic.shape[1] == 0:
+        raise ValueError(f"expected matching rows of samples, got {dynamic.shape} and {at_strobe.shape}")
+    if not np.all(np.isfinite(dynamic) & np.isfinite(at_strobe)):
+        raise ValueError("a sample is not finite")
+    nearest = np.argmin(np.abs(dynamic), axis=1)
+    rows = np.arange(len(dynamic))
+    return at_strobe[rows, nearest] - dynamic[rows, nearest], nearest
+
+
+def run_transient(folder, header, netlist):
+    """Run the model's transient deck on the sign-off cells with the held levels of SAMPLE_LEVELS."""
+    body = (ROOT / "benches/model_tran.inc").read_text().replace("{stop}", f"{STOP * 1e9:.6g}n")
+    run_ngspice(folder, "model_tran", ["* blendfold model, model_tran", f'.include "{header}"',
+                                       f'.include "{netlist}"', input_source(), body, ".end"])
 
 
 def measure_dynamic(folder, header, netlist, vdd, static):
-    """Hold gain, memory and aperture, folder settling at the strobe and comparator offset from one transient."""
-    run_block(folder, "model_tran", "benches/model_tran.inc", header, netlist)
+    """Hold gain curve, memory, aperture, shares and offsets at the strobe and comparator offset from one transient."""
+    run_transient(folder, header, netlist)
     times, columns = read_columns(folder / "model_tran.txt", 5 + FINE)
     vd, clock, strobe_clock, held, offset_out = columns[:, :5].T
     nodes = columns[:, 5:]
@@ -213,43 +315,55 @@ def measure_dynamic(folder, header, netlist, vdd, static):
     strobes = strobes[strobes > 20e-9][:SAMPLES]
     if len(falls) < SAMPLES or len(strobes) < SAMPLES:
         raise ValueError(f"found {len(falls)} sampling edges and {len(strobes)} strobes, expected {SAMPLES} of each")
-    held_values = [float(np.interp(fall + 1e-9, times, held)) for fall in falls]
+    held_values = np.array([np.interp(fall + 1e-9, times, held) for fall in falls])
     print("model: held (LSB) " + " ".join(f"{value / LSB:+.3f}" for value in held_values))
 
-    # Hold gain from the first sample, which follows the same level, then the
-    # memory of the previous sample and the aperture delay on the ramp
-    hold_gain = held_values[0] / HOLD_LEVELS[0]
-    memory = (held_values[1] - hold_gain * HOLD_LEVELS[1]) / (held_values[0] - hold_gain * HOLD_LEVELS[1])
-    effective = RAMP_ZERO + held_values[-1] / (hold_gain * RAMP_SLOPE)
+    # Hold gain at each level and memory, then the aperture delay on the ramp
+    memory, hold_levels, hold_gains = hold_curve(np.array(SAMPLE_LEVELS) * LSB, held_values[:-1])
+    print("model: hold gain " + ", ".join(f"{gain:.4f} at {level / LSB:+.1f}"
+                                         for level, gain in zip(hold_levels, hold_gains)) + " LSB")
+    effective = RAMP_ZERO + held_values[-1] / (hold_gain_at(held_values[-1], hold_levels, hold_gains) * RAMP_SLOPE)
     aperture = effective - falls[-1]
 
-    # Each fine signal at the strobe against the model's static value for
-    # the same held input and the ladder's taps: the share that has settled
-    # since the reset, and, from the sample nearest its crossing, what the
-    # reset and the comparators' kick leave on it. The first sample follows
-    # the operating point, not a strobe, so it gives no offset.
-    settled = np.array([model_fine_signal(held_values, static, i) for i in range(FINE)])
-    at_strobe = np.array([[np.interp(strobe - 50e-12, times, nodes[:, i]) for strobe in strobes] for i in range(FINE)])
-    settling = strobe_fit(settled, at_strobe)[0]
-    node_offset = np.zeros(FINE)
-    for i in range(FINE):
-        nearest = 1 + int(np.argmin(np.abs(settled[i, 1:])))
-        node_offset[i] = at_strobe[i, nearest] - settling * settled[i, nearest]
-    print(f"model: settled share at the strobe {settling:.3f}")
+    # Each fine signal at the strobe against the model's static value for the
+    # same held input and the ladder's taps. The first sample follows the
+    # operating point, not a strobe, so it is left out.
+    settled = np.array([model_fine_signal(held_values, static, i) for i in range(FINE)])[:, 1:]
+    at_strobe = np.array([[np.interp(strobe - 50e-12, times, nodes[:, i]) for strobe in strobes[1:]]
+                          for i in range(FINE)])
+    folder_shares = np.array([share_fit(settled[4 * f], at_strobe[4 * f])[0] for f in range(4)])
+    signal_shares = np.array([share_fit(settled[i], at_strobe[i])[0] for i in range(FINE)])
+    spread = share_spread_pct(signal_shares)
+    print("model: folder shares at the strobe "
+          + " ".join(f"F{f} {share:.3f}" for f, share in enumerate(folder_shares)))
+    print("model: signal shares at the strobe "
+          + " ".join(f"S{i} {share:.3f}" for i, share in enumerate(signal_shares)) + f", spread {spread:.2f} %")
+
+    # Offset of each signal against the model with the folder shares, from
+    # its sample nearest the crossing, and what is left near the others
+    dynamic = np.array([model_fine_signal(held_values[1:], static, i, folder_shares) for i in range(FINE)])
+    node_offset, nearest = crossing_offsets(dynamic, at_strobe)
     print("model: offset at the strobe (mV) " + " ".join(f"{offset * 1e3:+.2f}" for offset in node_offset))
+    residual = at_strobe - dynamic - node_offset[:, None]
+    close = np.abs(dynamic) < NEAR
+    close[np.arange(FINE), nearest] = False
+    if np.any(close):
+        rms = np.sqrt(np.mean(residual[close] ** 2))
+        print(f"model: strobe residual within {NEAR * 1e3:.0f} mV of a crossing {rms * 1e3:.2f} mV rms over "
+              f"{np.sum(close)} samples, largest {np.max(np.abs(residual[close])) * 1e3:.2f} mV")
 
     # Comparator threshold from its decisions on the ideal steps
     decisions = [int(np.interp(strobe + 5e-9, times, offset_out) > vdd / 2) for strobe in strobes[:len(OFFSET_LEVELS)]]
     print("model: comparator decisions " + " ".join(map(str, decisions)))
     offset = comparator_offset(decisions)
 
-    result = {"hold_gain": hold_gain, "hold_memory": memory, "aperture": aperture, "settling": settling,
+    result = {"hold_levels": hold_levels, "hold_gains": hold_gains, "hold_memory": memory, "aperture": aperture,
+              "folder_shares": folder_shares, "signal_shares": signal_shares, "share_spread_pct": spread,
               "node_offset": node_offset, "comparator_offset": offset}
     for name, value in result.items():
         if not np.all(np.isfinite(value)):
             raise ValueError(f"{name} is not finite")
-    print(f"model: hold gain {hold_gain:.4f}, memory {memory:.4f}, aperture {aperture * 1e9:.3f} ns, "
-          f"comparator offset {offset * 1e3:+.2f} mV")
+    print(f"model: memory {memory:.5f}, aperture {aperture * 1e9:.3f} ns, comparator offset {offset * 1e3:+.2f} mV")
     return result
 
 
@@ -266,10 +380,11 @@ def write_parameters(path, parameters, noise_rms=0.0):
         lines += [f"cell_swing {f} {gain:.9g}", f"cell_range {f} {width:.9g}", f"folder_offset {f} {offset:.9g}"]
     lines += [f"interpolation_error {j} {error:.9g}" for j, error in enumerate(parameters["interpolation"])]
     lines += [f"coarse_error {b} {error:.9g}" for b, error in enumerate(parameters["coarse"])]
-    lines += [f"hold_gain 0 {parameters['hold_gain']:.9g}", f"hold_memory 0 {parameters['hold_memory']:.9g}",
-              f"aperture_ns 0 {parameters['aperture'] * 1e9:.9g}",
+    for k, (level, gain) in enumerate(zip(parameters["hold_levels"], parameters["hold_gains"])):
+        lines += [f"hold_level {k} {level:.9g}", f"hold_gain {k} {gain:.9g}"]
+    lines += [f"hold_memory 0 {parameters['hold_memory']:.9g}", f"aperture_ns 0 {parameters['aperture'] * 1e9:.9g}",
               f"comparator_offset 0 {parameters['comparator_offset']:.9g}", f"noise_rms 0 {noise_rms:.9g}"]
-    lines += [f"settling 0 {parameters['settling']:.9g}"]
+    lines += [f"folder_share {f} {share:.9g}" for f, share in enumerate(parameters["folder_shares"])]
     lines += [f"node_offset {i} {offset:.9g}" for i, offset in enumerate(parameters["node_offset"])]
     Path(path).write_text("\n".join(lines) + "\n")
 
