@@ -54,6 +54,7 @@ def main():
     print(f"dnl_lsb = {worst:.4f}")
     print(f"missing_codes = {len(missing)}")
     print(f"sndr_nyquist_db = {sndr_db(codes, NYQUIST_CYCLES):.3f}")
+    print(f"share_spread_pct = {parameters['share_spread_pct']:.2f}")
 
 
 if __name__ == "__main__":
