@@ -362,6 +362,19 @@ class ConversionDeckTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 deck_parameter(path, "peak")
 
+    def test_another_frequency(self):
+        print("conversion deck with 31 periods in 64 samples")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "deck.sp"
+            path.write_text("* title\n.param fin=4.375meg\n.param phase={30 + 360 * fin * 11 * 25n}\n.end\n")
+            body = deck_body(path, 40e6 * 31 / 64)
+            self.assertIn(".param fin=19375000", body)
+            self.assertNotIn(".param fin=4.375meg", body)
+            self.assertIn(".param phase={30 + 360 * fin * 11 * 25n}", body)
+            path.write_text("* title\n.param freq=4.375meg\n.end\n")
+            with self.assertRaises(ValueError):
+                deck_body(path, 19.375e6)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """blendfold conversion bench"""
 
+import argparse
 import math
 import os
 import re
@@ -20,16 +21,25 @@ CYCLES = 7
 CLOCK_HZ = 40e6
 
 
-def deck_body(path):
-    """The deck less its title, model library, own supply value and .end, with its includes made absolute."""
+def deck_body(path, frequency=None):
+    """The deck less its title, model library, own supply value and .end, with its includes made absolute.
+
+    A frequency in Hz replaces the deck's own input frequency fin.
+    """
     lines = []
+    replaced = False
     for line in path.read_text().splitlines()[1:]:
         if re.match(r"\s*\.(lib\s|end\s*$|param\s+vdd\s*=)", line, re.I):
             continue
+        if frequency is not None and re.match(r"\s*\.param\s+fin\s*=", line, re.I):
+            line = f".param fin={frequency:.12g}"
+            replaced = True
         include = re.match(r"(\s*\.include\s+)\"?([^\"\s]+)\"?\s*$", line, re.I)
         if include and not os.path.isabs(include[2]):
             line = f'{include[1]}"{ROOT / include[2]}"'
         lines.append(line)
+    if frequency is not None and not replaced:
+        raise ValueError(f"{path} sets no .param fin to replace")
     return lines
 
 
@@ -41,37 +51,43 @@ def deck_parameter(path, name):
     return float(match[1]) * {"meg": 1e6, "m": 1e-3, "u": 1e-6, None: 1.0}[match[2]]
 
 
-def run_transistors(folder, header, netlist):
+def run_transistors(folder, header, netlist, frequency):
     """Run the deck on the sign-off cells, with the corner's header last so that its supply wins."""
     run_ngspice(folder, "conversion", ["* blendfold conversion on the sign-off cells", f'.include "{netlist}"',
-                                       *deck_body(DECK), f'.include "{header}"', ".end"])
+                                       *deck_body(DECK, frequency), f'.include "{header}"', ".end"])
 
 
 def main():
+    parser = argparse.ArgumentParser(description="the conversion deck on transistors and on the model")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help=f"input periods in {SAMPLES} samples")
+    cycles = parser.parse_args().cycles
+    if not 0 < cycles < SAMPLES / 2 or math.gcd(cycles, SAMPLES) != 1:
+        raise ValueError(f"{cycles} periods in {SAMPLES} samples is no coherent record below Nyquist")
     folder, header, netlist = environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    frequency = CLOCK_HZ * cycles / SAMPLES
 
-    # Transistors with the extracted folding stage
-    run_transistors(folder, header, netlist)
+    # Transistors with the extracted folding stage, at the deck's own
+    # frequency unless another is asked for
+    if cycles == CYCLES and not math.isclose(deck_parameter(DECK, "fin"), frequency):
+        raise ValueError(f"the deck's input of {deck_parameter(DECK, 'fin')} Hz is not {CYCLES} periods in "
+                         f"{SAMPLES} clocks")
+    print(f"conversion: {cycles} periods in {SAMPLES} samples, {frequency / 1e6:.6g} MHz", flush=True)
+    run_transistors(folder, header, netlist, None if cycles == CYCLES else frequency)
     print(f"conversion: reading {folder / 'conversion_codes.txt'} at vdd {vdd} V")
     clocks, codes, ready, _ = read_codes(folder / "conversion_codes.txt", vdd)
     record = window(clocks, codes, ready, FIRST_CLOCK, SAMPLES)
     print("codes " + " ".join(str(code) for code in record))
-    transistors = sndr_db(record, CYCLES)
+    transistors = sndr_db(record, cycles)
     print(f"sndr_db = {transistors:.3f}")
-    if corner != "tt":
-        return
 
-    # Model on the same input, with its parameters measured here; its record
-    # starts 64 clocks later, exactly seven input periods, so that it samples
-    # the same points of the sine
+    # Model on the same input, with its parameters measured here at the
+    # same corner; its record starts 64 clocks later, a whole number of input
+    # periods, so that it samples the same points of the sine
     parameters = measure(folder, header, netlist, vdd)
     parameters_file = folder / "model_params.txt"
     write_parameters(parameters_file, parameters, noise_rms=deck_parameter(DECK, "noise_rms"))
-    frequency = deck_parameter(DECK, "fin")
-    if not math.isclose(frequency, CLOCK_HZ * CYCLES / SAMPLES):
-        raise ValueError(f"the deck's input of {frequency} Hz is not {CYCLES} periods in {SAMPLES} clocks")
+
     # Peak and phase of the deck's differential sine
     amplitude = 0.5 * 10 ** (-0.5 / 20)
     phase = 30 + 360 * frequency * 11 * 25e-9
@@ -79,7 +95,7 @@ def main():
     model_codes = run_record(folder, image, parameters_file, "conversion", frequency, amplitude, phase,
                              SAMPLES, FIRST_CLOCK + SAMPLES)
     print("model codes " + " ".join(str(code) for code in model_codes))
-    model = sndr_db(model_codes, CYCLES)
+    model = sndr_db(model_codes, cycles)
     print(f"model_sndr_db = {model:.3f}")
     print(f"model_gap_db = {abs(model - transistors):.3f}")
 
