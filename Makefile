@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists logic flow layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion signoff plots check clean
+.PHONY: all netlists logic flow layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion conversion-nyquist signoff plots check clean
 
 all: netlists logic flow layout
 
@@ -122,6 +122,11 @@ symbol-test:
 # Convert the 4.375 MHz sine once at the typical corner
 conversion: all
 	signoff sim signoff/blendfold.toml conversion --corner tt
+
+# Convert a 19.375 MHz sine, 31 periods in 64 samples, on the transistors and
+# on the model at the typical corner; no row judges it
+conversion-nyquist: all
+	signoff sim signoff/blendfold.toml conversion_nyquist --corner tt
 
 # Sign-off, whole, on each configuration
 signoff: all

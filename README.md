@@ -68,6 +68,10 @@ Convert the 4.375 MHz sine once at the typical corner:
 
     make conversion
 
+Convert a 19.375 MHz sine (31 periods in 64 samples) on the transistors and on the model at the typical corner. No row judges this run:
+
+    make conversion-nyquist
+
 Run the tests and the whole sign-off, as CI does:
 
     make check
