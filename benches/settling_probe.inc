@@ -102,7 +102,7 @@ ccoarse2 coarse2 0 5f
 .option klu method=gear
 .control
 set num_threads=1
-save v(vd) v(clk) v(cclk) v(rstb) v(hp) v(hn)
+save v(vd) v(clk) v(cclk) v(rstb) v(track) v(hp) v(hn)
 save v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n)
 save v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
 save v(c0p) v(c0n) v(c1p) v(c1n) v(c2p) v(c2n)

@@ -63,13 +63,28 @@ def main():
 
     releases = edges(time, vectors["v(rstb)"], vdd / 2, True)
     strobes = edges(time, vectors["v(cclk)"], vdd / 2, True)
+    track_rises = edges(time, vectors["v(track)"], vdd / 2, True)
+    track_falls = edges(time, vectors["v(track)"], vdd / 2, False)
     samples = []
+    timing = []
+    print("settling_probe: held input against its source at the sampling edge")
     for k, level in enumerate(LEVELS):
         strobe = strobes[np.argmin(np.abs(strobes - (WARM_UP + k) * PERIOD))]
         release = releases[releases < strobe][-1]
+        sampled = track_falls[track_falls < strobe][-1]
+        started = track_rises[track_rises > strobe][0]
+        ended = track_falls[track_falls > started][0]
+        timing.append((strobe - sampled, release - sampled, started - strobe, ended - started))
         held = (at("v(hp)", strobe - 50e-12) - at("v(hn)", strobe - 50e-12))
+        source = at("v(vd)", sampled)
+        early = at("v(hp)", sampled + 1e-9) - at("v(hn)", sampled + 1e-9)
+        print(f"x {level:6.2f}: source {source / LSB:+8.3f} LSB, held {early / LSB:+8.3f} LSB 1 ns after the "
+              f"edge ({100 * (early / source - 1):+.2f} %), {held / LSB:+8.3f} LSB at the strobe")
         static = np.array([np.interp(held, sweep_vd, sweep[:, i]) for i in range(FINE)])
         samples.append((level, release, strobe, held, static))
+    hold_ns, release_ns, gap_ns, track_ns = 1e9 * np.array(timing).mean(axis=0)
+    print(f"settling_probe: sampling edge to strobe {hold_ns:.2f} ns, to the reset release {release_ns:.2f} ns; "
+          f"strobe to track {gap_ns:.2f} ns; track {track_ns:.2f} ns")
 
     # Folder outputs from the release to the strobe, as shares of their settled value
     offsets_ns = (1, 2, 4, 6, 8, 10)
@@ -82,7 +97,6 @@ def main():
             shares = [signal(i, release + t * 1e-9) / static[i] for t in offsets_ns]
             print(f"{level:6.2f} {held / LSB + 32:7.3f}   S{i:<2d}  {static[i] * 1e3:9.2f}   "
                   + "  ".join(f"{share:6.3f}" for share in shares) + f"  {signal(i, strobe) / static[i]:6.3f}")
-    print(f"settling_probe: release to strobe {np.mean([s[2] - s[1] for s in samples]) * 1e9:.2f} ns")
 
     # Share of each fine signal at the strobe, fitted through the origin over
     # the samples where it is large
