@@ -87,7 +87,7 @@ proc tie {kind x1 x2 y1 y2} {
 
 # Collect the taps on the output band
 # Each output's p and n lines lie side by side, so their risers and neighbours match.
-set band_nets {s0p s0n s4p s4n s8p s8n s12p s12n c0p c0n c1p c1n c2p c2n}
+set band_nets {s0p s0n s4p s4n s8p s8n s12p s12n}
 set band_taps [dict create]
 proc to_band {net x y} {
     global band_y band_taps
@@ -117,7 +117,7 @@ set reset_up [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
 set reset_down [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w $reset_w l $reset_l nf 1 topc 0 botc 1 {*}$mos_options]
 set coarse_reset [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-    w $coarse_reset_w l $coarse_reset_l nf 1 topc 1 botc 0 {*}$mos_options]
+    w $coarse_reset_w l $coarse_reset_l nf 1 topc 0 botc 1 {*}$mos_options]
 
 # Make the resistor cells without the generator's checks, which would round the width to 0.69 um.
 set resistor_options {guard 0 nx 1 m 1 vias 0}
@@ -263,6 +263,7 @@ proc tail_unit {x base source_y} {
 
 # Draw the folders
 set tap_drops [dict create]
+set coarse_centres {}
 for {set folder 0} {$folder < 4} {incr folder} {
     puts "folding_stage: folder F$folder"
     set base [row_base $folder]
@@ -291,8 +292,12 @@ for {set folder 0} {$folder < 4} {incr folder} {
         foreach y [list $y_tail_in $y_tail_ref] { hwire m2 $left $right [expr {$base + $y}] }
 
         # Place the common-centroid pairs
+        # A coarse cell puts the two units that drain to cp in the middle, so the cp track is short and runs
+        # beside the cn track only there.
         set gates [dict get $plan gate]
         set roles {dummy inp rhi rlo inn inn rlo rhi inp dummy}
+        if {[dict get $plan coarse] >= 0} { set roles {dummy inp rlo rhi inn inn rhi rlo inp dummy} }
+        set drains [dict create]
         for {set u 0} {$u < 10} {incr u} {
             set role [lindex $roles $u]
             set x [expr {$centre + ($u - 4.5) * $pair_step}]
@@ -303,6 +308,7 @@ for {set folder 0} {$folder < 4} {incr folder} {
             set source [expr {$role in {inp rhi} ? $y_in : $y_ref}]
             set drain [dict get $track [dict get $plan drain $role]]
             pair_unit $x $base [dict get $track [dict get $gates $role]] $drain $source
+            dict lappend drains [dict get $plan drain $role] $x
         }
 
         # Place the tail array
@@ -331,16 +337,13 @@ for {set folder 0} {$folder < 4} {incr folder} {
             dict lappend tap_drops $level $x
         }
 
-        # Lead the coarse drains up to the band
-        set coarse [dict get $plan coarse]
-        if {$coarse >= 0} {
-            foreach s {10 11} side {p n} {
-                set x [lindex $slots $s]
-                set y [expr {$base + [dict get $track c$side]}]
-                hwire m2 $left $right $y
-                via via2 $x $y
-                to_band c$coarse$side $x $y
+        # Run the coarse drain tracks over their own units only, narrow between the vias
+        if {[dict get $plan coarse] >= 0} {
+            foreach side {cp cn} {
+                set xs [lsort -real [dict get $drains $side]]
+                hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$base + [dict get $track $side]}] 0.26
             }
+            lappend coarse_centres $centre
         }
     }
 
@@ -381,15 +384,16 @@ proc bottom_head {length} { expr {$::head_top - $length - 2.0} }
 # Draw a resistor strip with pads on both heads
 # A dummy is shorted by m1 over its body and tied to the supply rail at height tie.
 # Left floating, its net would have no DC path, and every cold-started DC point of a bench would fall back to gmin stepping.
-proc strip {cell length x {tie ""}} {
-    set bottom [bottom_head $length]
-    place $cell $x [expr {($::head_top + $bottom) / 2}]
-    foreach head [list $::head_top $bottom] {
+proc strip {cell length x {tie ""} {top ""}} {
+    if {$top eq ""} { set top $::head_top }
+    set bottom [expr {$top - $length - 2.0}]
+    place $cell $x [expr {($top + $bottom) / 2}]
+    foreach head [list $top $bottom] {
         rect mcon [expr {$x - 0.3}] [expr {$head - 0.8}] [expr {$x + 0.3}] [expr {$head + 0.8}]
         rect m1 [expr {$x - 0.4}] [expr {$head - 0.9}] [expr {$x + 0.4}] [expr {$head + 0.9}]
     }
     if {$tie ne ""} {
-        vwire m1 $x [expr {max($::head_top - 0.9, $tie)}] [expr {min($bottom + 0.9, $tie)}] 0.8
+        vwire m1 $x [expr {max($top - 0.9, $tie)}] [expr {min($bottom + 0.9, $tie)}] 0.8
     }
 }
 
@@ -506,79 +510,107 @@ foreach net $branches k [lsearch -all $branches *] {
     to_band $net $output $head_top
 }
 
-# Draw the coarse resistors
-set x_coarse [expr {[load_x [expr {2 * [llength $branches] + 1}]] + 5.0}]
-set coarse_step [expr {$coarse_w + 1.5}]
-proc coarse_x {k} { expr {$::x_coarse + $k * $::coarse_step} }
-set bottom [bottom_head $coarse_l]
-for {set k 0} {$k < 8} {incr k} {
-    strip $coarse_cell $coarse_l [coarse_x $k] [expr {$k == 0 || $k == 7 ? $head_top + 9.2 : ""}]
-}
-foreach b {0 1 2} {
-    set p [coarse_x [expr {2 * $b + 1}]]
-    set n [coarse_x [expr {2 * $b + 2}]]
-    node c${b}p c${b}n $p $n $head_top 1 0 $p [expr {$n + 0.8}] 0
-    set j [lindex $coarse_transitions $b]
-    set high [expr {[rising 0 $j] ? "s0n" : "s0p"}]
-    dict lappend ends $high $n
-    dict lappend ends [expr {$high eq "s0n" ? "s0p" : "s0n"}] $p
-}
-
-# Join the folder ends of the coarse resistors, through the band
-node s0p s0n [dict get $ends s0p] [dict get $ends s0n] $bottom -1 0 [expr {[coarse_x 0] - 2.0}] [expr {[coarse_x 0] - 1.0}] 0
-
 # Draw the upper switch row and lead its rails to the edge
-set x_right [expr {[coarse_x 7] + 3.0}]
-switch_row [expr {[ring_x -1] - 1.5}] [expr {[coarse_x 7] + 1.5}] $head_top 1
+set x_rows_end [expr {[load_x [expr {2 * [llength $branches] + 1}]] + 1.5}]
+set x_right [expr {$x_rows_end + 3.0}]
+switch_row [expr {[ring_x -1] - 1.5}] $x_rows_end $head_top 1
 
 # Shield the band from the rstb rail
 # Without it the lowest band line, s0p, coupled 4.2 fF to rstb against 0.7 fF on s0n, and each release of the
 # output reset kicked F0 by about 8 mV differentially.
 set y_shield [expr {$band_base - 1.5}]
-hwire m2 [expr {[ring_x -1] - 1.0}] [expr {[coarse_x 7] + 1.0}] $y_shield 0.6
-for {set x [expr {[ring_x -1] + 1.0}]} {$x < [coarse_x 7]} {set x [expr {$x + 20.0}]} {
+hwire m2 [expr {[ring_x -1] - 1.0}] [expr {$x_rows_end - 0.5}] $y_shield 0.6
+for {set x [expr {[ring_x -1] + 1.0}]} {$x < $x_rows_end - 1.5} {set x [expr {$x + 20.0}]} {
     via via1 $x [expr {$y_shield - 0.1}]
 }
-hwire m1 [expr {[coarse_x 7] + 1.0}] [expr {$x_right + 0.3}] $y_vdd 0.8
-hwire m2 [expr {[coarse_x 7] + 1.0}] [expr {$x_right + 0.3}] [expr {$head_top + 8.0}]
+hwire m1 [expr {$x_rows_end - 0.5}] [expr {$x_right + 0.3}] $y_vdd 0.8
+hwire m2 [expr {$x_rows_end - 0.5}] [expr {$x_right + 0.3}] [expr {$head_top + 8.0}]
 port_label vdd m1 [expr {$x_right + 0.1}] $y_vdd
 port_label rstb m2 [expr {$x_right + 0.1}] [expr {$head_top + 8.0}]
 
-# Draw the coarse reset switches past the right edge of the band, each between its two lines
-# They are long and weak, so they never short a coarse pair against Rc while F0 settles.
-set x_weak [expr {$x_right + 4.0}]
-set half_sd [expr {$coarse_reset_l / 2 + 0.145}]
-set x_gate_line [expr {$x_weak - $half_sd - 1.05}]
-set y_first [dict get $band_y c0p]
-set y_last [dict get $band_y c2n]
-rect nwell [expr {$x_weak - $half_sd - 0.6}] [expr {$y_first - 0.4}] [expr {$x_weak + $half_sd + 1.9}] [expr {$y_last + 0.9}]
-tie nsd [expr {$x_weak + $half_sd + 0.9}] [expr {$x_weak + $half_sd + 1.5}] [expr {$y_first}] [expr {$y_last + 0.5}]
-vwire m1 [expr {$x_weak + $half_sd + 1.2}] $y_vdd [expr {$y_last + 0.5}] 0.6
-foreach b {0 1 2} {
-    set y_p [dict get $band_y c${b}p]
-    set y_n [dict get $band_y c${b}n]
-    set y_device [expr {$y_p + 0.45 - $coarse_reset_sd}]
-    place $coarse_reset $x_weak $y_device
-    set y_sd [expr {$y_device + $coarse_reset_sd}]
-    set y_gate [expr {$y_device + $coarse_reset_gate}]
-
-    # Join the left diffusion to the p line and the right one to the n line
-    vwire m1 [expr {$x_weak - $half_sd}] [expr {$y_p - 0.2}] $y_sd 0.3
-    via via1 [expr {$x_weak - $half_sd}] $y_p
-    hwire m1 [expr {$x_weak + $half_sd}] [expr {$x_weak + $half_sd + 0.6}] $y_sd 0.3
-    vwire m1 [expr {$x_weak + $half_sd + 0.6}] $y_sd [expr {$y_n + 0.2}] 0.3
-    via via1 [expr {$x_weak + $half_sd + 0.6}] $y_n
-    dict lappend band_taps c${b}p [expr {$x_weak - $half_sd}]
-    dict lappend band_taps c${b}n [expr {$x_weak + $half_sd + 0.6}]
-
-    # Lead the gate out to the left, onto one line down to rstb
-    hwire m1 $x_gate_line [expr {$x_weak - $half_sd + 0.3}] $y_gate 0.26
+# Lead vdd and rstb over the band and down beside it to the coarse resistors
+# The vdd line lies as far above the top band line as the shield lies below s0p, so s12n keeps a grounded
+# neighbour like s0p's, and it keeps rstb off the band.
+puts "folding_stage: coarse resistors and reset switches"
+set y_top_vdd [expr {[dict get $band_y [lindex $band_nets end]] + 1.5}]
+set y_top_rstb [expr {$y_top_vdd + 1.4}]
+set y_low_vdd [expr {[row_base 0] + $row_height + 0.6}]
+set y_low_rstb [expr {$y_low_vdd + 1.1}]
+set x_drop_rstb [expr {$x_end - 5.0}]
+set x_drop_vdd [expr {$x_end - 3.0}]
+set x_corridor [expr {[lindex $coarse_centres 0] - 8.0}]
+hwire m2 [expr {$x_drop_vdd - 0.2}] [expr {$x_rows_end + 2.2}] $y_top_vdd 0.6
+hwire m2 [expr {$x_drop_rstb - 0.2}] [expr {$x_rows_end + 1.2}] $y_top_rstb
+hwire m2 $x_corridor [expr {$x_drop_vdd + 0.2}] $y_low_vdd
+hwire m2 $x_corridor [expr {$x_drop_rstb + 0.2}] $y_low_rstb
+foreach x [list $x_drop_vdd $x_drop_rstb [expr {$x_rows_end + 2.0}] [expr {$x_rows_end + 1.0}]] \
+        y1 [list $y_low_vdd $y_low_rstb $y_vdd [expr {$head_top + 8.0}]] y2 [list $y_top_vdd $y_top_rstb $y_top_vdd $y_top_rstb] {
+    vwire m3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]
+    via via2 $x $y1
+    via via2 $x $y2
 }
-vwire m1 $x_gate_line [expr {$head_top + 10.0}] [expr {$y_last + 1.0}] 0.3
-via via1 $x_gate_line [expr {$head_top + 10.0}]
-vwire m2 $x_gate_line [expr {$head_top + 7.8}] [expr {$head_top + 10.0}]
-hwire m2 $x_right [expr {$x_gate_line + 0.2}] [expr {$head_top + 8.0}]
-hwire m1 $x_right [expr {$x_weak + $half_sd + 1.5}] $y_vdd 0.8
+via via1 [expr {$x_rows_end + 2.0}] $y_vdd
+
+# Draw the coarse resistors and their reset switches above F0's coarse cells
+# Each coarse node keeps to its drain tracks, a short riser, the bottom head of its strip and one side of its
+# reset switch. The top heads reach s0p and s0n through risers beside the dummies, which end on F0's own tracks.
+set half_sd [expr {$coarse_reset_l / 2 + 0.145}]
+set y_reset [expr {$y_low_rstb + 1.0}]
+set y_well [expr {$y_reset + 0.6}]
+set y_coarse [expr {$y_well + 1.5}]
+set coarse_top [expr {$y_coarse + $coarse_l + 2.0}]
+set coarse_step [expr {$coarse_w + 1.5}]
+set y_f0 [row_base 0]
+foreach b {0 1 2} centre $coarse_centres {
+    set p [expr {$centre - $coarse_step / 2}]
+    set n [expr {$centre + $coarse_step / 2}]
+    set j [lindex $coarse_transitions $b]
+    set high [expr {[rising 0 $j] ? "s0n" : "s0p"}]
+    set low [expr {$high eq "s0n" ? "s0p" : "s0n"}]
+
+    # Place the strips, the dummies tied to vdd on the switch's well ties
+    rect nwell [expr {$centre - 2 * $coarse_step + 0.25}] [expr {$y_low_vdd - 0.5}] \
+        [expr {$centre + 2 * $coarse_step - 0.25}] $y_well
+    foreach x [list [expr {$p - $coarse_step}] $p $n [expr {$n + $coarse_step}]] role {dummy p n dummy} {
+        if {$role ne "dummy"} {
+            strip $coarse_cell $coarse_l $x "" $coarse_top
+            continue
+        }
+        strip $coarse_cell $coarse_l $x [expr {$y_low_vdd - 0.3}] $coarse_top
+        tie nsd [expr {$x - 0.3}] [expr {$x + 0.3}] [expr {$y_low_vdd - 0.3}] [expr {$y_low_vdd + 0.3}]
+        via via1 $x $y_low_vdd
+    }
+
+    # Place the reset switch under the heads, its gate on rstb below
+    place $coarse_reset $centre [expr {$y_reset - $coarse_reset_sd}]
+    set y_gate [expr {$y_reset - $coarse_reset_sd + $coarse_reset_gate}]
+    vwire m1 $centre $y_low_rstb $y_gate 0.3
+    via via1 $centre $y_low_rstb
+    foreach side {-1 1} head [list $p $n] {
+        set x_sd [expr {$centre + $side * $half_sd}]
+        vwire m1 $x_sd [expr {$y_reset - 0.2}] [expr {$y_coarse - 0.5}] 0.3
+        hwire m1 $x_sd $head [expr {$y_coarse - 0.6}]
+    }
+
+    # Lead the drain tracks up to the bottom heads
+    foreach side {p n} x [list $p $n] y [list $y_cp $y_cn] {
+        vwire m3 $x [expr {$y_f0 + $y - 0.2}] [expr {$y_coarse + 0.2}]
+        via via2 $x [expr {$y_f0 + $y}]
+        stack $x $y_coarse
+        port_label c$b$side m1 $x $y_coarse
+    }
+
+    # Lead the top heads down to F0's output tracks
+    # Both risers reach down to the lower output track, so they cross the same lines.
+    foreach side {-1 1} head [list $p $n] net [list $low $high] {
+        set x [expr {$centre + $side * 2.8 * $coarse_step}]
+        via via1 $head $coarse_top
+        hwire m2 $head $x $coarse_top
+        vwire m3 $x [expr {$y_f0 + min($y_sp, $y_sn) - 0.2}] [expr {$coarse_top + 0.2}]
+        via via2 $x $coarse_top
+        via via2 $x [expr {$y_f0 + ($net eq "s0p" ? $y_sp : $y_sn)}]
+    }
+}
 
 # Draw the band lines
 foreach net $band_nets {
