@@ -292,11 +292,8 @@ for {set folder 0} {$folder < 4} {incr folder} {
         foreach y [list $y_tail_in $y_tail_ref] { hwire m2 $left $right [expr {$base + $y}] }
 
         # Place the common-centroid pairs
-        # A coarse cell puts the two units that drain to cp in the middle, so the cp track is short and runs
-        # beside the cn track only there.
         set gates [dict get $plan gate]
         set roles {dummy inp rhi rlo inn inn rlo rhi inp dummy}
-        if {[dict get $plan coarse] >= 0} { set roles {dummy inp rlo rhi inn inn rhi rlo inp dummy} }
         set drains [dict create]
         for {set u 0} {$u < 10} {incr u} {
             set role [lindex $roles $u]
@@ -341,7 +338,7 @@ for {set folder 0} {$folder < 4} {incr folder} {
         if {[dict get $plan coarse] >= 0} {
             foreach side {cp cn} {
                 set xs [lsort -real [dict get $drains $side]]
-                hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$base + [dict get $track $side]}] 0.26
+                hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$base + [dict get $track $side]}] 0.2
             }
             lappend coarse_centres $centre
         }
@@ -529,17 +526,17 @@ port_label vdd m1 [expr {$x_right + 0.1}] $y_vdd
 port_label rstb m2 [expr {$x_right + 0.1}] [expr {$head_top + 8.0}]
 
 # Lead vdd and rstb over the band and down beside it to the coarse resistors
-# The vdd line lies as far above the top band line as the shield lies below s0p, so s12n keeps a grounded
-# neighbour like s0p's, and it keeps rstb off the band.
+# The vdd line takes the place of the coarse line that lay above s12n, so s12n keeps its neighbour, and it keeps
+# rstb off the band.
 puts "folding_stage: coarse resistors and reset switches"
-set y_top_vdd [expr {[dict get $band_y [lindex $band_nets end]] + 1.5}]
-set y_top_rstb [expr {$y_top_vdd + 1.4}]
+set y_top_vdd [expr {[dict get $band_y [lindex $band_nets end]] + 1.2}]
+set y_top_rstb [expr {$y_top_vdd + 1.2}]
 set y_low_vdd [expr {[row_base 0] + $row_height + 0.6}]
 set y_low_rstb [expr {$y_low_vdd + 1.1}]
 set x_drop_rstb [expr {$x_end - 5.0}]
 set x_drop_vdd [expr {$x_end - 3.0}]
 set x_corridor [expr {[lindex $coarse_centres 0] - 8.0}]
-hwire m2 [expr {$x_drop_vdd - 0.2}] [expr {$x_rows_end + 2.2}] $y_top_vdd 0.6
+hwire m2 [expr {$x_drop_vdd - 0.2}] [expr {$x_rows_end + 2.2}] $y_top_vdd
 hwire m2 [expr {$x_drop_rstb - 0.2}] [expr {$x_rows_end + 1.2}] $y_top_rstb
 hwire m2 $x_corridor [expr {$x_drop_vdd + 0.2}] $y_low_vdd
 hwire m2 $x_corridor [expr {$x_drop_rstb + 0.2}] $y_low_rstb
