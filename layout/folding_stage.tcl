@@ -487,7 +487,7 @@ foreach x [list [expr {[ring_x 5] + $ring_step / 2}] [expr {[ring_x 3] + $ring_s
 # Draw the loads
 # Each branch runs from its output down one strip and up the next to vdd on the upper switch row's tie.
 # The branches are mirrored about the array centre.
-puts "folding_stage: loads and coarse resistors"
+puts "folding_stage: loads"
 set x_load [expr {[ring_x 32] + 5.0}]
 set load_step [expr {$load_strip_w + 1.5}]
 proc load_x {k} { expr {$::x_load + $k * $::load_step} }
@@ -549,8 +549,10 @@ foreach x [list $x_drop_vdd $x_drop_rstb [expr {$x_rows_end + 2.0}] [expr {$x_ro
 via via1 [expr {$x_rows_end + 2.0}] $y_vdd
 
 # Draw the coarse resistors and their reset switches above F0's coarse cells
-# Each coarse node keeps to its drain tracks, a short riser, the bottom head of its strip and one side of its
-# reset switch. The top heads reach s0p and s0n through risers beside the dummies, which end on F0's own tracks.
+# Each coarse node is only its drain tracks, a short riser, the bottom head of its strip and one side of its
+# reset switch, because its capacitance delays the coarse current into F0 through Rc. The top heads reach s0p
+# and s0n through risers onto F0's own tracks.
+# The switches are long and weak, so they never short a coarse pair against Rc while F0 settles.
 set half_sd [expr {$coarse_reset_l / 2 + 0.145}]
 set y_reset [expr {$y_low_rstb + 1.0}]
 set y_well [expr {$y_reset + 0.6}]
