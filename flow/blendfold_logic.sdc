@@ -1,7 +1,7 @@
 # blendfold_logic constraints
 
 # Clock, 40 MHz. Every register captures on its falling edge, and the
-# comparators decide on its rising edge
+# comparators decide on the strobe, which rises with this clock
 create_clock -name clk -period 25.0 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -25,8 +25,11 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 3.0 $comparators
 set_input_delay {*}$outside -min 0.0 $comparators
 
-# Outputs are sampled on the rising edge, half a period after they change
-set_output_delay {*}$outside -max 1.0 $outputs
+# Outputs are sampled on the user's rising edge of clk, half a period after
+# they change. The logic clock follows clk by up to 4.5 ns (clock_phases at
+# ss, 1.62 V and 85 C), so the user's edge comes that much before this
+# clock's and the outputs are wanted 1.0 ns before it.
+set_output_delay {*}$outside -max 5.5 $outputs
 set_output_delay {*}$outside -min -0.5 $outputs
 
 # The enable and bias_good are asynchronous, so they are held to a bound in

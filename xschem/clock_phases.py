@@ -6,6 +6,7 @@ import sys
 from sheet import Drawing
 
 GATE_PITCH = 260
+STROBE_STAGES = 4
 ROW_PITCH = 500
 
 
@@ -115,25 +116,37 @@ def main(path):
         sheet.wire(point, (point[0] + 60, point[1]))
         sheet.label(net, (point[0] + 60, point[1]), flip=1)
 
-    # Buffer the clock pin, then gate the comparator clock with enable
+    # Buffer the clock pin, then delay its rising edge into the strobe
     row = Row(sheet, 0, "clk")
     row.add(inverter, "clk1", "clkb", 1, 2, why="small load on the 50 ohm clock pin")
     row.add(inverter, "clk2", "clki", 2, 4)
+    for stage in range(STROBE_STAGES):
+        row.add(inverter, f"strobe{stage}", "clkd" if stage == STROBE_STAGES - 1 else f"strobe{stage}", 0.42, 0.84,
+                l=1.1, why="long channel, four stages put the strobe about 3 ns after clk rises at tt, "
+                "so the folding stage settles for 15 ns and track keeps over 5 ns at ss_cold" if stage == 0 else "")
+
+    # Gate the comparator clock with clk and enable, so that evaluation ends on
+    # the sampling edge, before the output short releases
+    row = Row(sheet, 1, "clkd")
+    row.add(nand2, "window_gate", "windowb", "clki", 1, 1)
+    row.add(inverter, "window", "window", 1, 2)
     row.add(nand2, "cclk_gate", "cclkb", "enbuf", 2, 2)
     row.add(inverter, "cclk", "cclk", 6, 12, why="nineteen comparator clock inputs and 100 fF of wire")
     row.tap("cclk", "100f")
 
-    # Buffer the logic clock
-    row = Row(sheet, 1, "clkb")
+    # Buffer the logic clock from the delayed clock, so the logic captures the
+    # comparators' decisions as long after the strobe as before
+    row = Row(sheet, 2, "clkd")
+    row.add(inverter, "lclk0", "lclkb", 0.42, 0.84)
     row.add(inverter, "lclk", "lclk", 1, 2, why="fourteen register clock pins")
     row.tap("lclk", "20f")
 
-    # Delay the rising edge of track by t_nov
-    row = Row(sheet, 2, "clki")
+    # Delay the rising edge of track by t_nov after the strobe
+    row = Row(sheet, 3, "clkd")
     for stage in range(4):
         row.add(inverter, f"delay{stage}", f"delay{stage}", 0.42, 0.84, l=1.0,
                 why="long channel, so that t_nov stays above 1 ns at ff_hot" if stage == 0 else "")
-    row.add(nand2, "track_gate", "trackn", "clki", 2, 2, wired="b", why="track falls with clk, rises t_nov after it")
+    row.add(nand2, "track_gate", "trackn", "clki", 2, 2, wired="b", why="track falls with clk, rises t_nov after the strobe")
     row.add(inverter, "track", "track", 8, 16, why="nfet switch gates, 120 fF")
     row.tap("track", "50f")
     row.add(inverter, "trackb", "trackb", 16, 32, why="pfet switch gates, about 1 pF")
@@ -142,7 +155,7 @@ def main(path):
     row.tap("trackd", "50f")
 
     # Release the folder output short just after the hold starts
-    row = Row(sheet, 3, "track")
+    row = Row(sheet, 4, "track")
     row.add(inverter, "late0", "track_late0", 0.42, 0.84, l=0.15,
             why="minimum, the comparators no longer kick at the hold edge, so the short ends a few gate delays after track")
     row.add(inverter, "late1", "track_late", 0.42, 0.84, l=0.15)
@@ -152,7 +165,7 @@ def main(path):
     row.tap("rstb", "50f")
 
     # Buffer the enable
-    row = Row(sheet, 4, "en")
+    row = Row(sheet, 5, "en")
     row.add(inverter, "en1", "enb", 2, 4, why="drives the ladder pfet switch gate")
     row.tap("enb", "30f")
     row.add(inverter, "en2", "enbuf", 2, 4)
