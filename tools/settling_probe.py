@@ -76,6 +76,9 @@ def main():
         ended = track_falls[track_falls > started][0]
         timing.append((strobe - sampled, release - sampled, started - strobe, ended - started))
         held = (at("v(hp)", strobe - 50e-12) - at("v(hn)", strobe - 50e-12))
+        if abs(held / LSB + 32 - level) > 1:
+            raise ValueError(f"the input held at the strobe at {strobe * 1e9:.2f} ns reads x = {held / LSB + 32:.2f}, "
+                             f"not the level {level}")
         source = at("v(vd)", sampled)
         early = at("v(hp)", sampled + 1e-9) - at("v(hn)", sampled + 1e-9)
         print(f"x {level:6.2f}: source {source / LSB:+8.3f} LSB, held {early / LSB:+8.3f} LSB 1 ns after the "
