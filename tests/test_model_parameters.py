@@ -237,16 +237,19 @@ class ShareSpreadTest(unittest.TestCase):
 
 class CrossingOffsetTest(unittest.TestCase):
 
-    def test_offset_from_the_nearest_sample_in_both_orders(self):
-        print("offset from the sample nearest the crossing, whichever comes first")
-        dynamic = np.array([[0.030, -0.001, 0.020], [-0.004, 0.025, 0.003]])
+    def test_offset_from_the_samples_near_the_crossing_in_both_orders(self):
+        print("offset as the mean of the samples near the crossing, in either order")
+        dynamic = np.array([[0.030, -0.001, 0.010], [-0.004, 0.025, 0.003]])
         at_strobe = dynamic + np.array([[0.004, -0.002, 0.001], [0.005, 0.0, 0.0015]])
-        offsets, nearest = model.crossing_offsets(dynamic, at_strobe)
+        offsets, counts = model.crossing_offsets(dynamic, at_strobe, near=0.02)
+        np.testing.assert_allclose(offsets, [-0.0005, 0.00325], atol=1e-12)
+        self.assertEqual(list(counts), [2, 2])
+        offsets, counts = model.crossing_offsets(dynamic[:, ::-1], at_strobe[:, ::-1], near=0.02)
+        np.testing.assert_allclose(offsets, [-0.0005, 0.00325], atol=1e-12)
+        print("a signal with no sample near its crossing takes its nearest one")
+        offsets, counts = model.crossing_offsets(dynamic, at_strobe, near=0.0005)
         np.testing.assert_allclose(offsets, [-0.002, 0.0015], atol=1e-12)
-        self.assertEqual(list(nearest), [1, 2])
-        offsets, nearest = model.crossing_offsets(dynamic[:, ::-1], at_strobe[:, ::-1])
-        np.testing.assert_allclose(offsets, [-0.002, 0.0015], atol=1e-12)
-        self.assertEqual(list(nearest), [1, 0])
+        self.assertEqual(list(counts), [1, 1])
 
     def test_refused_samples(self):
         print("mismatched shapes, no sample, nan")

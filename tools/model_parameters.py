@@ -179,7 +179,8 @@ FIRST_FALL = 12.75e-9
 SAMPLES = len(SAMPLE_LEVELS) + 1
 RAMP_SLOPE = 2 * LSB / 1e-9
 RAMP_ZERO = FIRST_FALL + (SAMPLES - 1) * PERIOD
-STOP = SAMPLES * PERIOD + 1e-9
+STOP = SAMPLES * PERIOD + 10e-9
+HELD_DELAY = 1e-9
 LARGE = 0.01
 NEAR = 0.02
 
@@ -278,20 +279,24 @@ def share_spread_pct(shares):
     return 100 * (shares.max() / shares.min() - 1)
 
 
-def crossing_offsets(dynamic, at_strobe):
-    """Each signal's offset at the strobe against the model, from its sample nearest the crossing.
+def crossing_offsets(dynamic, at_strobe, near=NEAR):
+    """Each signal's offset at the strobe against the model, the mean over its samples within `near` of a crossing.
 
     Takes rows of signals and columns of samples, and returns the offsets and
-    the sample each came from.
+    how many samples each came from. A signal with no sample that close takes
+    its nearest one. The error at the strobe changes from fold to fold, so one
+    sample would carry its own fold's error to the signal's other crossings.
     """
     dynamic, at_strobe = np.asarray(dynamic, float), np.asarray(at_strobe, float)
     if dynamic.ndim != 2 or dynamic.shape != at_strobe.shape or dynamic.shape[1] == 0:
         raise ValueError(f"expected matching rows of samples, got {dynamic.shape} and {at_strobe.shape}")
     if not np.all(np.isfinite(dynamic) & np.isfinite(at_strobe)):
         raise ValueError("a sample is not finite")
-    nearest = np.argmin(np.abs(dynamic), axis=1)
-    rows = np.arange(len(dynamic))
-    return at_strobe[rows, nearest] - dynamic[rows, nearest], nearest
+    close = np.abs(dynamic) < near
+    close[np.arange(len(dynamic)), np.argmin(np.abs(dynamic), axis=1)] = True
+    residual = np.where(close, at_strobe - dynamic, 0.0)
+    counts = close.sum(axis=1)
+    return residual.sum(axis=1) / counts, counts
 
 
 def run_transient(folder, header, netlist):
@@ -315,7 +320,7 @@ def measure_dynamic(folder, header, netlist, vdd, static):
     strobes = strobes[strobes > 20e-9][:SAMPLES]
     if len(falls) < SAMPLES or len(strobes) < SAMPLES:
         raise ValueError(f"found {len(falls)} sampling edges and {len(strobes)} strobes, expected {SAMPLES} of each")
-    held_values = np.array([np.interp(fall + 1e-9, times, held) for fall in falls])
+    held_values = np.array([np.interp(fall + HELD_DELAY, times, held) for fall in falls])
     print("model: held (LSB) " + " ".join(f"{value / LSB:+.3f}" for value in held_values))
 
     # Hold gain at each level and memory, then the aperture delay on the ramp
@@ -324,6 +329,9 @@ def measure_dynamic(folder, header, netlist, vdd, static):
                                          for level, gain in zip(hold_levels, hold_gains)) + " LSB")
     effective = RAMP_ZERO + held_values[-1] / (hold_gain_at(held_values[-1], hold_levels, hold_gains) * RAMP_SLOPE)
     aperture = effective - falls[-1]
+    if -0.05e-9 < aperture < 0:
+        print(f"model: aperture {aperture * 1e9:+.3f} ns taken as 0, because the model samples on its edge or later")
+        aperture = 0.0
 
     # Each fine signal at the strobe against the model's static value for the
     # same held input and the ladder's taps. The first sample follows the
@@ -340,13 +348,13 @@ def measure_dynamic(folder, header, netlist, vdd, static):
           + " ".join(f"S{i} {share:.3f}" for i, share in enumerate(signal_shares)) + f", spread {spread:.2f} %")
 
     # Offset of each signal against the model with the folder shares, from
-    # its sample nearest the crossing, and what is left near the others
+    # its samples near a crossing, and what is left there
     dynamic = np.array([model_fine_signal(held_values[1:], static, i, folder_shares) for i in range(FINE)])
-    node_offset, nearest = crossing_offsets(dynamic, at_strobe)
-    print("model: offset at the strobe (mV) " + " ".join(f"{offset * 1e3:+.2f}" for offset in node_offset))
+    node_offset, counts = crossing_offsets(dynamic, at_strobe)
+    print("model: offset at the strobe (mV) " + " ".join(f"{offset * 1e3:+.2f}" for offset in node_offset)
+          + f", from {counts.min()} to {counts.max()} samples each")
     residual = at_strobe - dynamic - node_offset[:, None]
     close = np.abs(dynamic) < NEAR
-    close[np.arange(FINE), nearest] = False
     if np.any(close):
         rms = np.sqrt(np.mean(residual[close] ** 2))
         print(f"model: strobe residual within {NEAR * 1e3:.0f} mV of a crossing {rms * 1e3:.2f} mV rms over "
