@@ -329,8 +329,11 @@ def measure_dynamic(folder, header, netlist, vdd, static):
                                          for level, gain in zip(hold_levels, hold_gains)) + " LSB")
     effective = RAMP_ZERO + held_values[-1] / (hold_gain_at(held_values[-1], hold_levels, hold_gains) * RAMP_SLOPE)
     aperture = effective - falls[-1]
-    if -0.05e-9 < aperture < 0:
-        print(f"model: aperture {aperture * 1e9:+.3f} ns taken as 0, because the model samples on its edge or later")
+    # The track time constant makes the hold lag a moving input, so the
+    # effective instant can come before the edge. The model samples on its
+    # edge or later, and a common delay of every sample moves no figure.
+    if -1e-9 < aperture < 0:
+        print(f"model: aperture {aperture * 1e9:+.3f} ns taken as 0")
         aperture = 0.0
 
     # Each fine signal at the strobe against the model's static value for the
