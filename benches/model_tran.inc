@@ -76,8 +76,11 @@ xoffset offset_p offset_n cclk offset_out vdd 0 comparator
 coffset offset_out 0 5f
 
 * Device bypass is left off, because at tt it moved the shares at the strobe
-* by up to 0.04 and the offsets by up to 1.5 mV
-.option klu method=gear
+* by up to 0.04 and the offsets by up to 1.5 mV. A 1 Tohm shunt on every
+* node lets the operating point converge at every corner, where without it
+* gmin and source stepping fail at ss_cold and at ss, 1.62 V and 85 C, and
+* the transient operating point runs for over 20 minutes.
+.option klu method=gear rshunt=1e12
 .control
 set num_threads=1
 save v(vd) v(clk) v(cclk) v(hp) v(hn) v(offset_out) v(diff)

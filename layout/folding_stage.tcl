@@ -1,8 +1,8 @@
 # Folding stage layout
 
 # Device sizes, as in xschem/folding_stage.py
-set pair_w 42
-set pair_l 1.4
+set pair_w 36
+set pair_l 1.2
 set pair_nf 4
 set tail_w 6
 set tail_l 7.5

@@ -6,7 +6,7 @@ import sys
 from sheet import Drawing
 
 # Device sizes
-PAIR = dict(model="nfet_01v8_lvt", w=42, l=1.4, nf=4)
+PAIR = dict(model="nfet_01v8_lvt", w=36, l=1.2, nf=4)
 TAIL = dict(model="nfet_01v8", w=6, l=7.5, nf=2)
 RESET = dict(model="pfet_01v8_lvt", w=4, l=0.35, nf=1)
 RESET_COARSE = dict(model="pfet_01v8_lvt", w=0.42, l=4, nf=1)
@@ -28,7 +28,8 @@ WIRE_FOLDER = "40f"
 WIRE_INTERPOLATION = "15f"
 WIRE_COARSE = "15f"
 
-PAIR_WHY = "59 um2 for 0.7 mV Vt sigma, the largest term of the centre crossing; W/L 30 keeps 4 uA in weak inversion for gm"
+PAIR_WHY = ("43 um2 for 0.84 mV Vt sigma; larger, the common source that the 8 uA tail discharges lags "
+            "a full-scale step past the track at ss, 85 C. W/L 30 keeps 4 uA in weak inversion for gm")
 TAIL_WHY = "same device as the bias diode, 1:1 of 8 uA. W/L 0.8 puts gm/I near 7 per volt for current matching, L 7.5 for output resistance"
 BALANCE_WHY = "copy of a cell, so the balancing current and drain load match"
 LOAD_WHY = "about 10 kohm, 0.56 V drop at 56 uA for gain, 480 um2 for 0.1 % matching"
