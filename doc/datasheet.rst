@@ -11,8 +11,9 @@ A transmission-gate sample-and-hold drives a base-4 folding stage of four
 folders, whose outputs a resistive interpolator turns into sixteen fine
 zero crossings per fold. Three cells of the first folder give the coarse
 bits from the same devices and taps. Nineteen StrongARM comparators decide
-on the rising clock edge, and a small synthesised block encodes their
-outputs on the falling edge.
+about 3 ns after the rising clock edge, and a small synthesised block
+encodes their outputs on the falling edge of a logic clock that follows clk
+by the same delay.
 
 Ports
 -----
@@ -34,7 +35,8 @@ Ports
      - Reference top (1.375 V) and bottom (0.625 V)
    * - clk
      - in
-     - 40 MHz clock. The input is held on the falling edge
+     - 40 MHz clock, high for at least 12 ns. The input is held on the
+       falling edge
    * - en
      - in
      - Enable. Low switches off every bias, tail and ladder current and
@@ -44,8 +46,8 @@ Ports
      - Offset-binary code, 0 while ready is low
    * - ready
      - out
-     - High from the sixteenth falling clk edge after en rises, once the
-       internal bias is good
+     - High from the sixteenth falling edge of the logic clock after en
+       rises, once the internal bias is good
 
 Transfer function and timing
 ----------------------------
@@ -56,15 +58,25 @@ held at 0 and 63 beyond the range. Inputs up to 8 LSB beyond full scale
 read 0 or 63 (the logic bench on the model). Larger inputs can fold back
 into the range.
 
-The input is sampled on the falling edge of clk. The comparators decide on
-the next rising edge, and the logic registers that code on the following
-falling edge, so a code appears one clock after its sample. The outputs
-change just after the falling edge, and you should read them on the rising
-edge.
+The input is sampled on the falling edge of clk. Inside the macro a chain
+of four long-channel inverters delays clk by D, which is 3.0 ns at tt,
+4.3 ns at ss_cold and 2.4 ns at ff_hot. The comparators decide D after the
+next rising edge, so the folding stage settles for 12.5 ns plus D, and
+their evaluation ends on the next falling edge of clk. The logic registers
+the code D after that falling edge, so a code appears one clock after its
+sample. The outputs change about 3 ns (tt) to 5 ns (ss_cold) after the
+falling edge of clk, and you should read them on the rising edge.
+
+Track lasts the high time of clk less D and a further 2 to 3 ns for the
+comparators to decide, so keep clk high for at least 12 ns: at ss_cold the
+hold then tracks for 5.4 ns, where a full-scale step settles to 0.5 LSB in
+about 4.3 ns.
 
 Raise en and keep clk running. ready rises on the sixteenth falling edge
-after en, and stays low until the bias is good, so the first code with
-ready high is valid. code reads 0 while ready is low. Dropping en clears
+of the logic clock after en, and stays low until the bias is good, so the
+first code with ready high is valid. Because the logic clock follows clk by
+D, en that rises within D after a falling edge of clk counts that edge.
+code reads 0 while ready is low. Dropping en clears
 code and ready at once and switches the analog blocks off. In power-down
 you may stop clk at either level.
 
@@ -75,16 +87,16 @@ Driving the macro
   of 1.0 V.
 * Drive reft and refb from buffered references of 10 ohm or less. The
   ladder draws about 40 uA from reft, and its switches open in power-down.
-* Give clk edges of about 0.5 ns and a duty cycle near 50 %, because the
-  folding stage settles in the low half of the period and the comparators
-  decide at its end.
+* Give clk edges of about 0.5 ns and a high time of at least 12 ns,
+  because the hold tracks in the high half of the period after the
+  comparators have decided.
 * Load each output with no more than 50 fF.
 
 Specification and measured figures
 ----------------------------------
 
 Every figure below comes from the sign-off run of ``make check`` on a clean
-clone of commit 2147703, with the kit's models at three corners: tt
+clone of commit 597f380, with the kit's models at three corners: tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 85 C, 1.98 V).
 The source column says what was simulated. Transistors means every analog
 block on the kit's devices, with the folding stage extracted from its
@@ -101,21 +113,28 @@ layout where it says so and the others from their schematics.
      - Source
    * - SNDR, 4.375 MHz at -0.5 dBFS, 64 points (dB)
      - at least 32
-     - 34.08
-     - 34.36
-     - 33.53
+     - 36.01
+     - 35.41
+     - 35.60
      - transistors, extracted folding stage, logic as XSPICE gates, seeded noise estimate
+   * - SNDR as above at ss, 1.62 V and 85 C, with the high resistors and
+       capacitors of ss_cold (dB)
+     - at least 32
+     -
+     - 34.57
+     -
+     - as for SNDR
    * - Code error over the staircase (LSB)
      - at most 1
      - 0
-     - 1
+     - 0
      - 1
      - transistors, extracted folding stage, logic as XSPICE gates
    * - DNL, 16384-sample sine histogram (LSB)
      - at most 0.5
-     - 0.21
-     - 0.43
-     - 0.17
+     - 0.27
+     - 0.20
+     - 0.26
      - model, nominal devices, parameters from block runs at the corner
    * - Missing codes
      - 0
@@ -125,27 +144,27 @@ layout where it says so and the others from their schematics.
      - model, as for DNL
    * - Offset of the centre crossing, sigma of 30 seeds (mV)
      - at most 4.7
-     - 4.16
+     - 3.49
      -
      -
      - transistors, extracted folding stage, other blocks from their schematics
    * - Active current at 40 MS/s, vdd and reft (uA)
      - at most 1000
-     - 770.2
+     - 777.2
      -
      -
      - transistors with the logic cells, extracted folding stage
    * - Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA)
      - at most 10
-     - 0.27
-     - 0.033
-     - 2.75
+     - 0.30
+     - 0.037
+     - 2.85
      - transistors with the logic cells, extracted folding stage
    * - Wake, en rising or supply ramp to ready (ns)
      - at most 500
-     - 413.6
-     - 439.2
-     - 378.2
+     - 391.2
+     - 417.9
+     - 380.3
      - transistors with the logic cells, extracted folding stage
    * - First code after ready against the settled code (LSB)
      - at most 1
@@ -161,21 +180,22 @@ layout where it says so and the others from their schematics.
      - bias schematic with every tail as load
    * - Model SNDR against transistor SNDR (dB)
      - at most 1.5
-     - 3.50 (missed)
-     -
-     -
-     - model and transistors on the same record
+     - 1.28
+     - 0.90
+     - 0.77
+     - model and transistors on the same record; ss_cold and ff_hot are
+       printed only
    * - Near-Nyquist SNDR, 4096 points, stretch (dB)
      - at least 30
-     - 37.15
-     - 37.03
-     - 36.94
+     - 36.28
+     - 35.97
+     - 34.76
      - model
    * - Power-down current at 85 C, stretch (uA)
      - at most 2
-     - 0.27
-     - 0.033
-     - 2.75 (missed)
+     - 0.30
+     - 0.037
+     - 2.85 (missed)
      - as for the power-down row
    * - Logic bench failures
      - 0
@@ -209,18 +229,18 @@ layout where it says so and the others from their schematics.
      - routed logic, OpenROAD
    * - Worst DC crossing error of the folding stage (LSB)
      - at most 0.5
-     - 0.24
-     - 0.28
-     - 0.36
+     - 0.22
+     - 0.25
+     - 0.33
      - extracted folding stage with ideal taps
 
-Every row is met but the model agreement and the power-down stretch goal.
-The SNDR record carries a seeded input-referred noise source of 0.89 mV,
-an estimate from ``.noise``, because transistor devices are silent in a
-transient run. The wake row is the worse of en rising (about 378 ns at
-every corner) and a supply ramp with en high. The DNL at ss_cold is set by
-the fine signals' offsets at the strobe, which are up to 1.8 mV there, where
-the settled share of each signal at the strobe is lowest (0.63).
+Every row is met but the power-down stretch goal. The SNDR record carries
+a seeded input-referred noise source of 0.89 mV, an estimate from
+``.noise``, because transistor devices are silent in a transient run. The
+wake row is the worse of en rising (about 381 ns at every corner) and a
+supply ramp with en high. The staircase at ff_hot reads code 15 where it
+expects 16, at a fold boundary. The centre-crossing offset has a folder
+part of 2.96 mV and a comparator part of 2.31 mV over the 30 seeds.
 
 The project adds rows of its own for the blocks, on the same run:
 
@@ -241,9 +261,9 @@ The project adds rows of its own for the blocks, on the same run:
      - sample-and-hold schematic
    * - Hold error 1 ns into the hold (LSB)
      - at most 0.25
-     - 0.016
-     - 0.032
-     - 0.006
+     - 0.024
+     - 0.041
+     - 0.037
      - sample-and-hold schematic, extracted folding stage as load
    * - Drop across a ladder power-down switch (mV)
      - at most 3.75
@@ -251,6 +271,12 @@ The project adds rows of its own for the blocks, on the same run:
      - 2.38
      - 2.97
      - ladder schematic
+   * - Spread of the settled shares at the strobe (%)
+     - at most 15
+     - 6.94
+     - 9.51
+     - 4.95
+     - model bench's block transient, extracted folding stage
    * - Wrong comparator decisions at 1 mV and 20 mV
      - 0
      - 0
@@ -299,17 +325,14 @@ Using the macro
   (``vd``) with clk and en, and reads its parameters from the file named by
   ``+model_params=``, in the form that the model bench writes at each
   corner (``model_params.txt`` in its run folder). Without one it is ideal.
-  Its SNDR reads about 3.5 dB above that of the transistors at tt.
+  Its SNDR on the 4.375 MHz record reads 1.28 dB above that of the
+  transistors at tt.
 
 Known limits
 ------------
 
-* The model's SNDR on the 4.375 MHz record is 3.5 dB above the
-  transistors' at tt, against an agreement limit of 1.5 dB, so its records
-  overstate the converter's dynamic accuracy.
-* At the crossed corners fs and ss at 85 C the folding stage's worst DC
-  crossing error is 0.61 and 0.55 LSB against 0.5.
-* The power-down current at ff_hot is 2.75 uA against the 2 uA stretch
+* At the crossed corners fs, 1.98 V, 85 C and ss, 1.62 V, 85 C with
+  typical resistors and capacitors, the folding stage's worst DC crossing
+  error is 0.534 and 0.510 LSB against 0.5, at the end folds.
+* The power-down current at ff_hot is 2.85 uA against the 2 uA stretch
   goal.
-* The offset row is met on its 30 seeds, but the folder and comparator
-  parts add to about 4.9 mV, so another draw can miss 4.7 mV.

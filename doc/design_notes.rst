@@ -33,7 +33,11 @@ Track delay
    at ff_hot and 24.8 ns at ss_cold, which leaves no track time at ss_cold.
    Delay goes with the square of L, so L = 1 um now gives 1.50 ns at ff_hot
    and 2.53 ns at ss_cold, from comparator clock to track at half swing, in a
-   run of clock_phases loading sample_hold.
+   run of clock_phases loading sample_hold. The strobe chain that now comes
+   before it has four inverters of L = 1.1 um (section Settling at the
+   strobe, Clock timing). Six of L = 1 um left 4.86 ns of track at ss_cold,
+   too little margin for a full-scale step, and five inverted the strobe
+   (Design failures).
 
 Input-referred noise
    The noise bench reads 0.729 mV at tt on the extracted folding stage and
@@ -86,8 +90,12 @@ bias, which added tt at 1.62 V and 85 C and at 1.98 V and -40 C.
      - met, after three mends (below)
    * - folding_stage (folding_stage, extracted)
      - crossing_error_lsb, at most 0.5
-     - 0.61 LSB (fs, 1.98 V, 85 C), 0.55 LSB (ss, 1.62 V, 85 C)
-     - missed, in the pending list
+     - 0.534 LSB (fs, 1.98 V, 85 C), 0.510 LSB (ss, 1.62 V, 85 C)
+     - missed, not a row
+   * - whole converter (conversion)
+     - sndr_db, at least 32
+     - 34.57 dB (ss, 1.62 V, 85 C, with high resistors and capacitors)
+     - met, the sndr_slow_hot row
 
 The bias first read 223.5 ns at tt, 1.98 V and -40 C, where a release glitch
 of about 1 ns reached -1.06 %. Its release driver went back to minimum size,
@@ -99,23 +107,160 @@ after one of its pull-ups had been given L 0.3, which was taken back.
 The folding stage's end crossings move outwards at 85 C with the ss and fs
 devices. The bench holds every tail at 8 uA, and at full scale the common
 source of the end cells' input pairs falls to about 0.3 V, where the long
-tails start to lose current, so the end folds' balance shifts. At the
-locked corners the same bench reads 0.25 to 0.36 LSB. The whole converter
-was not run at the crossed corners, because one conversion run takes about
-20 CPU-minutes.
+tails start to lose current, so the end folds' balance shifts. With the
+folder pairs of 43 um2 the bench reads 0.534 and 0.510 LSB at fs, 1.98 V and
+85 C and at ss, 1.62 V and 85 C (``signoff sim`` of the folding_stage bench
+on a scratch configuration of tt and these two corners, on the layout of
+commit 597f380). These corners are not among the sign-off corners, so
+no row fails. Pairs of 59 um2 read 0.495 and 0.433 LSB there, and pairs of
+45 um2 at W/L 23 read 0.643 and 0.602 LSB, because a lower W/L needs more
+gate voltage for the same current and drops the common source further.
+The choice of the pairs is in Design failures (Common sources at ss and
+85 C).
+
+The whole converter runs at ss, 1.62 V and 85 C with the high resistors
+and capacitors of ss_cold (the sndr_slow_hot row), because that crossing is
+the slowest for the folding stage and the hold. The other crossings were
+not run on the whole converter, because one conversion run takes about 12
+CPU-minutes with its model.
+
+Settling at the strobe
+----------------------
+
+The converter's codes depend on the sixteen fine signals at the comparator
+strobe, not on their settled values. In the whole run of commit 094450c the
+model, which carried every static error, read 37.58 dB on the tt record
+where the transistors read 34.08 dB. The settling probe
+(``signoff sim signoff/blendfold.toml settling_probe --corner tt``, a bench
+that no row uses) finds where that loss came from. It runs the clock
+phases, the hold, the extracted folding stage and all nineteen comparators
+with ideal taps and 8 uA tails, holds sixteen levels next to the
+transitions that strayed in the record and far from them, and compares
+each fine signal at the strobe with the DC sweep of the same folding stage
+at the held input. It prints each folder output from the reset release to
+the strobe as a share of its settled value, each signal's share at the
+strobe, each comparator within 4 mV of its crossing from the strobe until
+its latch has decided beside its neighbours' decisions, the held input
+against its source, and the clock intervals.
+
+Causes
+   The probe of commit 9dc8161 at tt found three causes, and scratch
+   copies of its netlist (not kept) showed each one alone.
+
+   #. The rstb rail ran 3 um from the s0p line of the output band, so the
+      extraction coupled 4.2 fF of rstb to s0p against 0.7 fF to s0n. At
+      each release of the output short F0 alone jumped by about +8 mV, and
+      1 ns later its value had the wrong sign at 10 of the 13 held levels
+      where it was large. The error left at the strobe depended on the
+      input, so F0's share read 0.62 to 0.82. With the 3.5 fF taken out of
+      the extraction, F0 read 0.75 to 0.79 at every level.
+   #. F0 settled to 0.76 of its value by the strobe where F1 to F3 settled
+      to 0.88. Its three coarse cells reach its outputs through Rc, and
+      each coarse line ran across the whole band to the coarse resistors
+      and the weak resets at the right edge, 58 to 75 fF a line, which
+      delays the coarse cells' currents into F0. The comparators' own input
+      capacitance is small by comparison (31 fF a side with the clock low,
+      from an AC run of the cell). With the coarse lines' parasitics cut to
+      a fifth, F0's share came within 4 % of the others' at tt and at
+      ss_cold, and the spread of the sixteen signals' shares fell from 12 %
+      to 5 %. Smaller coarse comparators helped less (F0 0.80) and kicked
+      F0 through Rc 0.2 ns after the strobe. Loading F1 to F3 like F0, with
+      three cells of each behind Rc and nine dummy comparators, read
+      34.79 dB in a noise-free conversion at tt against 35.29 dB without
+      it, and was dropped.
+   #. The folders had under 12.5 ns from the reset release to the strobe,
+      where F1 to F3 reach 0.88 of their value at tt.
+
+   The neighbours' decisions kick each fine node by 10 to 25 mV about 1 ns
+   after the strobe, while a comparator with under 1 mV at its input is
+   still deciding (1.1 to 1.5 ns at tt). With the first two causes gone,
+   the probe's decisions against the settled sign came only from inputs
+   under about 0.5 mV at tt, or from a strobe value that had already
+   crossed. The comparator was left as it is.
+
+   The held input at ss_cold, read 1 ns after the sampling edge, still
+   rings there, and that reading gave the model's 1.2 % hold gain at
+   -28.5 LSB. In the probe at ss_cold the held input at the strobe lies
+   within 0.1 to 0.5 % of its source at every level, apart from the memory
+   of a full-scale step in the short track of the new timing (0.3 LSB after
+   61 LSB). The codes 60 and 61 that read one high at ss_cold in the run of
+   commit 2147703 sat about 0.14 LSB from the end folds' outward-moved
+   crossings (section Code errors at ff_hot).
+
+Changes
+   The drawn folding stage has a grounded m2 shield between the rstb rail
+   and the band, and the rail's link between the switch rows moved away
+   from the s4p riser. Every output's coupling to rstb now lies between
+   0.4 and 1.0 fF, within 0.13 fF between its p and n lines. The coarse
+   resistors and the weak resets sit above F0's coarse cells, so each
+   coarse line carries 14 to 18 fF. The strobe and the logic clock come
+   from four long-channel inverters (1.1 um) after the clock buffer, the
+   comparator clock is that delayed clock gated with clk and en, so
+   evaluation ends on the sampling edge, and track starts t_nov after the
+   strobe. The folder pairs are 43 um2 (W 36 um, L 1.2 um), large enough
+   for the offset (section Centre-crossing offset) and small enough that
+   each pair's common source follows a full-scale step within the track at
+   ss and 85 C (Design failures, Common sources at ss and 85 C).
+
+   A scratch noise-free conversion at tt on the extraction of commit
+   9dc8161 read 34.59 dB with the rstb coupling taken out, and 35.29 dB with
+   a strobe about 3.9 ns later as well (six stages of L = 1 um).
+
+Clock timing
+   The intervals below come from a run of clock_phases with the
+   sample-and-hold and nineteen comparators as load (scratch deck, not
+   kept), at commit 942558d. The strobe follows the rising edge of clk, the
+   logic clock follows clk, and track ends on the falling edge of clk.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Interval
+        - tt
+        - ss_cold
+        - ff_hot
+        - ss, 1.62 V, 85 C
+      * - clk to strobe
+        - 3.02 ns
+        - 4.31 ns
+        - 2.45 ns
+        - 4.45 ns
+      * - clk to logic clock, rising and falling
+        - 3.03, 2.90 ns
+        - 4.39, 4.10 ns
+        - 2.45, 2.35 ns
+        - 4.49, 4.21 ns
+      * - strobe to track (t_nov)
+        - 2.07 ns
+        - 2.84 ns
+        - 1.69 ns
+        - 3.02 ns
+      * - track
+        - 7.79 ns
+        - 5.92 ns
+        - 8.66 ns
+        - 5.53 ns
+
+   The slowest decision in the probes was 2.1 ns at ss_cold for an input
+   under 1 mV, so track starts 0.7 ns after it there. The sampling edge
+   to the strobe is 15.1 ns at tt and 16.3 ns at ss_cold. With a clk high
+   time of 12 ns (a 48 % duty cycle at 40 MHz) track lasts 5.4 ns at
+   ss_cold, where a full-scale step settles to 0.5 LSB in 4.3 ns.
+
 
 Run times and size
 ------------------
 
-The whole converter holds 2186 transistors: 1071 in the analog blocks (the
+The whole converter holds 2202 transistors: 1087 in the analog blocks (the
 nineteen comparators count 646 of them) and 1115 in the 88 kit cells of the
-logic. The drawn folding stage measures 642 um by 115 um.
+logic. The drawn folding stage measures 613 um by 156 um.
 
 The times below are the wall time of each run in the whole ``make check``
-run of commit 2147703 on a clean clone with an empty HOME, taken from the
+run of commit 597f380 on a clean clone with an empty HOME, taken from the
 times of each run's files. Eight single-threaded runs shared eight cores,
-so each is close to that run's CPU time. A bench's minutes in the
-configuration stay at three times its longest run or more.
+so each is close to that run's CPU time, and their sum, 113.4 minutes,
+matches the run's CPU time. A bench's minutes in the configuration stay at
+three times its longest run or more.
 
 .. list-table::
    :header-rows: 1
@@ -126,96 +271,102 @@ configuration stay at three times its longest run or more.
      - ss_cold
      - ff_hot
      - All runs
-   * - conversion (74 clocks, XSPICE logic), at tt with the model
-     - 3
-     - 12.2 min
-     - 10.3 min
-     - 9.8 min
-     - 32.3 min
+   * - conversion (74 clocks, XSPICE logic), with the model
+     - 4
+     - 7.4 min
+     - 7.4 min, and 6.8 min at 85 C
+     - 7.6 min
+     - 29.2 min
    * - wake (en case of 20 clocks, supply ramp of 23)
      - 3
-     - 8.4 min
-     - 8.7 min
-     - 8.0 min
-     - 25.1 min
-   * - offset (three DC points and eleven bisection steps)
+     - 7.5 min
+     - 7.3 min
+     - 6.6 min
+     - 21.3 min
+   * - offset (three DC points and nine bisection steps)
      - 30
-     - 0.7 to 1.5 min each
-     - 
-     - 
-     - 28.8 min
+     - 0.3 to 0.9 min each
+     -
+     -
+     - 15.8 min
    * - codes (45 clocks, XSPICE logic)
      - 3
-     - 6.0 min
-     - 6.2 min
-     - 5.9 min
-     - 18.2 min
-   * - model (DC sweep, 151 ns transient, two Icarus records)
-     - 3
-     - 3.3 min
-     - 3.7 min
-     - 3.9 min
-     - 10.9 min
-   * - model under the planted ladder fault
-     - 3
-     - 2.4 min
-     - 2.3 min
+     - 3.4 min
+     - 3.4 min
      - 3.1 min
-     - 7.8 min
-   * - active (28 clocks)
-     - 1
-     - 6.7 min
-     - 
-     - 
-     - 6.7 min
+     - 9.8 min
+   * - model under the planted ladder fault, and its build
+     - 3
+     -
+     -
+     -
+     - 9.7 min
+   * - model (DC sweep, 260 ns transient, two Icarus records)
+     - 3
+     - 1.8 min
+     - 1.9 min
+     - 1.9 min
+     - 5.7 min
    * - stuck_bias (18 clocks, XSPICE logic)
      - 3
-     - 2.4 min
-     - 2.2 min
-     - 2.1 min
-     - 6.7 min
+     - 1.8 min
+     - 1.6 min
+     - 1.7 min
+     - 5.1 min
+   * - active (28 clocks)
+     - 1
+     - 5.0 min
+     -
+     -
+     - 5.0 min
+   * - powerdown under the planted ladder enable fault, and its build
+     - 6
+     -
+     -
+     -
+     - 4.6 min
    * - powerdown (300 ns, two supplies at 85 C)
      - 6
-     - 0.8 and 0.7 min
-     - 0.7 and 0.8 min
-     - 0.6 and 0.6 min
-     - 4.2 min
-   * - powerdown under the planted ladder enable fault
-     - 6
-     - 
-     - 
-     - 
-     - 3.4 min
+     - 0.5 min each
+     -
+     -
+     - 2.8 min
    * - bias, comparator, hold, sample_hold, reference_ladder
      - 3 each
-     - 1.2 min or less
-     - 
-     - 
-     - 8.3 min
+     - 0.7 min or less
+     -
+     -
+     - 4.2 min
    * - logic (Icarus), and under the planted encoder fault
      - 1 and 1
-     - 4 s and 3 s
-     - 
-     - 
+     - 2 s and 2 s
+     -
+     -
      - 0.1 min
    * - folding_stage configuration (its bench)
      - 3
-     - 1.0 min
-     - 1.0 min
-     - 1.3 min
-     - 3.3 min
+     -
+     -
+     -
+     - 1.1 min
+
+The whole run took 22 min 7 s of wall time and 113.3 CPU-minutes
+(``/usr/bin/time`` on ``.ci/run``, 6698 s user and 99 s system), and its
+longest run, the conversion at ff_hot with its model, took 7.6 minutes
+against 20. The whole run of commit 8ff66ee on the same machine took
+42 min 35 s and 210.6 CPU-minutes (12511 s user and 125 s system), with
+47.7 minutes in the conversion runs and 31.8 in the offset runs. No other
+simulation ran on the machine during the run of commit 597f380, and
+whether others shared it during the earlier run is not recorded. Why the
+same benches took about half the time was not analysed.
 
 The flow bench only reads the reports of ``make flow``, which took 2 min
 38 s of wall time and 2.6 CPU-minutes on one thread (``time make flow`` at
-commit 4d653a7, 145 s user and 13 s system). The whole run took 32 min 0 s
-of wall time and 161.4 CPU-minutes (``/usr/bin/time`` on ``.ci/run``,
-9576 s user and 110 s system), against the 170 CPU-minutes aimed at with
-the model, the logic bench and the flow, and its longest run, the
-conversion at tt with the model, took 12.2 minutes against 20. The margin
-is small: on this machine the same ngspice run took 19 to 23 CPU-seconds
-alone and 27 to 34 with seven others beside it (eight copies of one offset
-seed on the schematic, scratch runs), so the CPU time of a whole run moves
-with the load by more than that margin.
+commit 4d653a7, 145 s user and 13 s system). The whole run of commit
+2147703 took 32 min 0 s and 161.4 CPU-minutes. On this machine the same
+ngspice run took 19 to 23 CPU-seconds alone and 27 to 34 with seven others
+beside it (eight copies of one offset seed on the schematic, scratch runs),
+so the CPU time of a whole run moves with the load.
 
 The previous whole run, of commit d964def, took 21 min 47 s and 127.6
 CPU-minutes without the model, logic and flow benches and the two new
@@ -397,11 +548,13 @@ Real-number model
 each a tanh of the input less the cell's centre Vr(+m) - Vr(-m), alternating
 in sign, with the folder's swing, linear range and offset (the balancing
 cell). The sixteen fine signals interpolate linearly between the folders
-(F3 towards the inverted F0), and each is shifted by the interpolation
-error of its crossing nearest the input. A comparator decides on the share
-of its signal that has settled by the strobe plus the offset left on it
-there. The hold samples after an aperture delay with a gain and a memory of
-the previous sample, and the logic is the real ``rtl/blendfold_logic.sv``.
+(F3 towards the inverted F0), each folder scaled by the share of its
+output that has settled by the strobe, and each signal is shifted by the
+interpolation error of its crossing nearest the input. A comparator
+decides on its signal plus the offset left on it at the strobe. The hold
+samples after an aperture delay, with a gain that follows the level and a
+memory of the previous sample, and the logic is the real
+``rtl/blendfold_logic.sv``.
 Without a parameter file the model takes ideal taps, cells of 10 LSB
 linear range and no errors. The logic bench runs it so.
 
@@ -414,21 +567,25 @@ in two ngspice runs on the sign-off netlists, the folding stage extracted:
   fitted by least squares. The fit's crossings against the swept ones give
   the interpolation error of each of the 65 transitions, and the coarse
   crossings give the coarse errors.
-* ``benches/model_tran.inc``: the converter without its logic for 151 ns,
-  with a 0.1 ns maximum step. Six samples give the hold's gain (the first,
-  which follows its own level), its memory (the step from -28.5 to +2 LSB)
-  and its aperture (a ramp of 2 LSB/ns through zero). The sixteen fine
-  signals at each strobe, against the model's static value at the ladder's
-  taps, give one settled share and, from the sample nearest each crossing,
-  each signal's offset. A twentieth comparator on ideal levels from -0.6 to
-  +0.6 mV gives the comparator's own offset.
+* ``benches/model_tran.inc``: the converter without its logic for 260 ns,
+  with a 0.1 ns maximum step, holding one level a clock (-28.5, +28.5,
+  -28.5, +11, -24, +18, -12, +13 and -8 LSB), then a ramp of 2 LSB/ns
+  through zero at the last sampling edge. The held input 1 ns after each
+  sampling edge gives the hold's gain at each level and its memory, and the
+  ramp gives its aperture. The sixteen fine signals at each strobe, against
+  the model's static value at the same held input and the ladder's taps,
+  give a settled share for each folder (S0, S4, S8 and S12), which the
+  interpolation carries to the signals between, and each signal's offset,
+  the mean over its samples within 20 mV of a crossing. A twentieth
+  comparator on ideal levels from -0.6 to +0.6 mV gives the comparator's
+  own offset. The share of each of the sixteen signals, fitted alone, gives
+  the share spread of the share_spread row.
 
 The DNL and missing codes come from a 16384-sample sine of 1021 cycles, 2 %
 over full scale, by ``tools/histogram.py``, and the near-Nyquist SNDR from
 4096 samples of 2047 cycles at -0.5 dBFS. The model bench adds no input
 noise, because its rows ask for nominal devices. At tt the bench's runs
-measured these parameters (``signoff sim signoff/blendfold.toml model
---corner tt`` at commit 2147703):
+measured these parameters (whole run of commit 597f380):
 
 .. list-table::
    :header-rows: 1
@@ -436,38 +593,33 @@ measured these parameters (``signoff sim signoff/blendfold.toml model
    * - Parameter
      - tt
    * - Folder cell swing, F0 to F3
-     - -145.9, -120.8, -142.1 and -120.8 mV
+     - -140.3, -121.2, -140.8 and -121.2 mV
    * - Linear range, F0 to F3
-     - 11.15, 10.15, 10.85 and 10.15 LSB
+     - 10.90, 10.10, 10.75 and 10.10 LSB
    * - Fit residual
-     - 0.28 to 0.90 mV rms
+     - 0.23 to 0.80 mV rms
    * - Interpolation error
-     - -0.12 to +0.12 LSB
+     - -0.107 to +0.107 LSB
    * - Coarse crossing error
-     - -0.025 to +0.025 LSB
+     - -0.024 to +0.024 LSB
    * - Ladder taps
-     - 0.62709 V to 1.37196 V (switch drops of 2.1 mV and 3.0 mV)
-   * - Hold gain, memory, aperture
-     - 1.0020, below 1e-4, 0.078 ns
-   * - Settled share at the strobe
-     - 0.846
+     - 0.62709 V to 1.37196 V
+   * - Hold gain at -28.5 to +28.5 LSB, memory, aperture
+     - 1.0027 to 1.0051, 0.00029, 0 (-0.017 ns read)
+   * - Folder shares at the strobe, F0 to F3
+     - 0.858, 0.907, 0.895 and 0.898
    * - Signal offsets at the strobe
-     - -0.86 to 0 mV
+     - -0.09 to +0.77 mV
    * - Comparator offset on ideal levels
-     - 0 (between -0.2 and +0.2 mV)
+     - +0.40 mV (the decision flips between -0.6 and -0.2 mV)
 
-It read dnl_lsb 0.2066, missing_codes 0 and sndr_nyquist_db 37.149 there.
-In the whole run of commit 2147703 the hold's gain read 1.0118 at ss_cold
-and 1.0041 at ff_hot. At ss_cold the held input there reads 0.5 to 0.6 %
-high at +2 to +14 LSB against 1.2 % at -28.5 LSB, so the model's one gain
-overstates the hold at small inputs. With the ss_cold parameters (a scratch
-run of the logic bench) the model reads one code outwards at eleven code
-centres (codes 8, 11, 12, 14, 15, 47, 55 and 59 to 62), where the
-transistors' staircase at ss_cold reads codes 60 and 61 one high.
-With the same parameters, the model's crossings are those of the DC sweep,
-because the interpolation error is taken against the fit itself, so the
-model's static DNL follows the folding stage's DC crossings (0.100 LSB from
-the sweep at tt) plus the signal offsets.
+It read dnl_lsb 0.2686, missing_codes 0, sndr_nyquist_db 36.277 and
+share_spread_pct 6.94 there. The residual of the fine signals within 20 mV
+of a crossing, against the model with these parameters, is 0.74 mV rms
+over 53 samples, at most 1.53 mV. With the same parameters, the model's
+crossings are those of the DC sweep, because the interpolation error is
+taken against the fit itself, so the model's static DNL follows the
+folding stage's DC crossings plus the signal offsets.
 
 Model agreement
    The conversion bench runs the model at tt on the same 64 samples as the
@@ -516,9 +668,52 @@ Model agreement
    model at the strobe by 1.4 to 4.6 mV, and ten decisions went against an
    input within 1 mV of zero, seven of them to 1. The model's transient
    takes each signal's offset from one sample, so it has no such spread.
-   The next attempt is a longer block transient with several samples on
-   every crossing of S13 to S3, or less load on F0 in the circuit. The row
-   stands in ``signoff/pending`` with its figure.
+
+   4. A settled share for each folder inside the interpolation, a hold gain
+      at eight levels, and each signal's offset from its sample nearest a
+      crossing, on the circuit of commit 9dc8161: the model read 35.58 dB
+      against 34.08 dB, a gap of 1.50 dB (``signoff sim ... conversion
+      --corner tt`` at commit a97dfac). The model's DNL rose to 0.47 LSB at
+      tt and 0.71 LSB at ss_cold, because around F0 the error at the strobe
+      changed sign from fold to fold, and one sample carried its fold's
+      error to the signal's other crossings.
+
+   The circuit was then changed (section Settling at the strobe). On the
+   new circuit the model transient's residuals near the crossings were
+   2.7 mV rms when the held input was read at the strobe, where it has
+   drifted up by about 1 % during the hold, and 1.7 mV rms when read 1 ns
+   after the sampling edge, which is what the folding stage follows. Offline
+   runs of the model on the parameters of one model bench run at tt, at
+   commit 8c97aa7, against the transistors' 36.02 dB there, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Each signal's offset
+        - DNL at tt
+        - DNL at ss_cold
+        - Model SNDR at tt
+      * - none
+        - 0.20 LSB
+        - 0.24 LSB
+        - 37.22 dB
+      * - from the sample nearest a crossing
+        - 0.47 LSB
+        - 0.52 LSB
+        - 35.94 dB
+      * - mean of the samples within 10 mV
+        - 0.33 LSB
+        - 0.65 LSB
+        - 36.33 dB
+      * - mean of the samples within 20 mV
+        - 0.24 LSB
+        - 0.32 LSB
+        - 36.97 dB
+
+   5. The mean within 20 mV is kept. In the whole run of commit 597f380
+      the model read 37.29 dB against the transistors' 36.01 dB at tt, a
+      gap of 1.28 dB, and the gap is 0.90 dB at ss_cold and 0.77 dB at
+      ff_hot. The row is met.
 
 Over-range
    The logic bench's ramp from -40 to +40 LSB read code 22 or 23 from
@@ -848,6 +1043,51 @@ Centre-crossing offset
    is near 5 mV, so its margin is not real. Lowering either part by about a
    fifth (a larger folder tail or comparator pair) is the next attempt.
 
+   The whole run of commit 094450c read 4.16 mV, with the folder and
+   comparator parts at about 3.2 and 3.7 mV, so the design's expected sigma
+   was near 4.9 mV. The bench then decided 12.5 ns after a DC input had
+   settled, where the converter decides on the share that has settled by
+   its strobe. It now releases the output short on rstb and strobes the S0
+   comparator on cclk, both from clock_phases, and loads every other
+   comparator input with the 31 fF that a comparator presents with its
+   clock low. Every operating point starts from outputs near their level
+   and a low comparator output, and converges by Newton steps, where the
+   earlier bench fell back to gmin stepping at every point. Nine bisection
+   steps resolve 63 uV. The bench prints the folder's DC crossing
+   (folder_offset_mv) and the comparator's part (comparator_part_mv, the
+   decision's offset less the folder's).
+
+   5. The new bench with the later strobe (pairs of 30 um2): 5.02 mV over
+      the 30 seeds, with a folder part of 3.88 mV and a comparator part of
+      2.76 mV (``signoff sim signoff/blendfold.toml offset --samples 30``
+      at commit 942558d, with the layout of commit e95af6a). The row was
+      missed.
+
+   Scratch DC runs of the same 30 seeds with the mismatch of one device
+   type left on at a time (the others' ``sw_mm`` parameters set to zero)
+   gave the folder part by type: 3.09 mV from the nfet_01v8_lvt pairs,
+   1.19 mV from the nfet_01v8 tails and 1.22 mV from the res_high_po loads
+   and strings, 3.82 mV with all of them. The pairs weigh most, because a
+   pair's threshold error moves its cell's crossing and the folder's slope
+   at that crossing is reduced by the neighbouring cells 16 LSB away.
+
+   6. Folder pairs of 42 um by 1.4 um (59 um2, the same W/L of 30): 3.84 mV
+      over the 30 seeds, with a folder part of 2.81 mV and a comparator
+      part of 2.38 mV, whose sum in quadrature is 3.68 mV (the same command
+      at commit 8c97aa7). The row is met, and the expected sigma is under
+      the 3.8 mV that lets about 95 % of 30-seed draws pass 4.7 mV. The
+      larger drains slowed the folder outputs, and the settled shares at
+      the strobe fell from about 0.92 to 0.89 at tt (settling probe).
+
+   7. Folder pairs of 36 um by 1.2 um (43 um2, W/L 30), so that each common
+      source follows a full-scale step at ss and 85 C (Design failures,
+      Common sources at ss and 85 C): 3.49 mV over the 30 seeds, with a
+      folder part of 2.96 mV and a comparator part of 2.31 mV (the whole
+      run of commit 597f380).
+      The same seeds read 3.72 mV with pairs of 45 um2 at W/L 23 and
+      3.24 mV with pairs of 50 um2 at W/L 26, so over these seeds the
+      figure does not follow the pair area alone.
+
 End-fold codes
    After the comparator pair and the folder loads were widened (offset
    attempts 2 and 3 above), the code staircase at tt read codes 1 to 3 one
@@ -897,3 +1137,79 @@ Signal offsets from the first sample
    read -3.05 and -2.25 mV where later samples read under 0.5 mV. That
    raised the model's DNL at tt to 0.52 LSB (scratch Icarus run). The first
    sample now gives the hold's gain only.
+
+Odd strobe chain
+   The first strobe chain had five inverters, which inverted the delayed
+   clock. The comparator clock then rose with clk and fell 3 ns later, and
+   track never started in some periods, so the settling probe paired the
+   wrong held levels with its strobes. The chain now has four inverters of
+   L = 1.1 um, and the probe refuses any sample whose held input is not its
+   level.
+
+Model transient cut short
+   With the strobe 3 ns after clk rises, the model's transient ended 1 ns
+   after the last sampling edge, before the last strobe, and the model bench
+   stopped on nine strobes for ten samples. The transient now runs 10 ns
+   past the last sampling edge.
+
+Hold aperture below zero
+   Read 1 ns after the sampling edge, the ramp's held value gave an aperture
+   of -0.20 ns at ss_cold and -0.07 ns at ff_hot, because the hold lags a
+   moving input by its track time constant, and the model refused it. An
+   aperture between -1 ns and zero is now taken as zero (section
+   Real-number model).
+
+Offset bench with every comparator
+   The first form of the new offset bench clocked all nineteen comparators
+   and loaded the track phases with the sample-and-hold, and took 4.4
+   CPU-minutes a seed (two seeds, ``--samples 2``). The other comparators'
+   inputs are now the 31 fF that a comparator presents with its clock low,
+   the track phases keep their wire estimates, and a seed takes about 1.3
+   CPU-minutes.
+
+Reset rail beside the output band
+   The rstb rail of the drawn folding stage ran 3 um below the band's
+   lowest line, s0p, and kicked F0 by about 8 mV at every release of the
+   output short (section Settling at the strobe). A grounded m2 shield now
+   lies between them.
+
+Long coarse lines
+   The coarse lines ran across the whole band to resistors and switches at
+   the far edge, 58 to 75 fF each behind Rc, and slowed F0 against F1 to F3
+   (section Settling at the strobe). Rc and the weak resets now sit above
+   F0's coarse cells, and the lines carry 14 to 18 fF.
+
+Common sources at ss and 85 C
+   The conversion read 30.76 dB at ss, 1.62 V and 85 C with the high
+   resistors and capacitors, against 32 dB, with the folder pairs of 59 um2
+   (``signoff sim signoff/blendfold.toml conversion --corner ss_cold --at
+   temp=85`` at commit 8ff66ee). The settling probe at that corner showed
+   the held input moving on after the sampling edge by about 1.3 % of the
+   step from the previous sample, in the step's direction (-0.73 LSB after
+   -61 LSB, nothing after no step), and the fine signals near their
+   crossings lagging the static transfer at the held input by up to 1 LSB.
+   Each pair's common source is discharged by its 8 uA tail alone, so after
+   a large step it is still falling when track ends, and its gate-source
+   capacitance drags the hold node and the cells' currents with it. The
+   converter's corners had not shown it, because cold ss devices are faster
+   than hot ones. Scratch conversions at the corner with the sign-off
+   netlists edited read 29.66 dB with hold capacitors of twice the area,
+   32.53 dB with a t_nov 1.3 ns shorter, 30.83 dB with pairs of the same
+   area at W 84 um and L 0.7 um, and 32.87, 34.27 and 33.24 dB with pairs of
+   50, 45 and 30 um2. The pairs are now 36 um by 1.2 um (43 um2, W/L 30),
+   and the drawn stage reads 34.57 dB there (whole run of commit 597f380).
+   The clock timing is unchanged.
+
+Model transient operating point
+   The model bench's block transient found no operating point at ss,
+   1.62 V and 85 C with the pairs of 59 um2, and at ss_cold with the pairs
+   of 43 um2: gmin and source stepping failed, and the transient operating
+   point ran for over 20 minutes. Starting every folder output near its
+   level and every comparator output low mended the first corner but not
+   the second. A 1 Tohm shunt on every node (``rshunt``) lets the operating
+   point converge at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C in 4 to 11
+   CPU-seconds (scratch runs of the operating point alone), and the whole
+   transient then takes 67 to 85 s at those corners (``signoff sim
+   signoff/blendfold.toml model`` at each, four runs side by side). The
+   shunt draws about 1 pA from a node at 1 V, which moves a hold capacitor
+   by about 14 uV in a clock.

@@ -287,11 +287,9 @@ only checks.
      - The model reads 37.5 to 37.6 dB on the conversion record at tt where
        the transistors read 34.0 dB, a gap of 3.5 dB against 1.5 dB.
      - Serious
-     - Not fixed after three recorded attempts (design notes, Model
-       agreement). The transistors' code errors of up to 0.74 LSB are not
-       in any block run that the model takes its parameters from.
-     - The conversion bench's model_gap_db, which stands in
-       ``signoff/pending``.
+     - The model takes each folder's settled share at the strobe and each
+       signal's offset near its crossings (design notes, Model agreement).
+     - The conversion bench's model_gap_db (the model_agreement row).
    * - M3
      - Icarus ran the model with a parameter file it had not read, printed
        an error on each line and exited with 0.
@@ -299,3 +297,9 @@ only checks.
      - The names are read as bit vectors, an unknown name stops the run,
        and the record runner fails on any error that vvp prints.
      - ``tools/model_parameters.py`` (run_record).
+   * - M4
+     - At ss, 1.62 V and 85 C the conversion read 30.76 dB, because the
+       59 um2 pairs' common sources lagged large steps.
+     - Serious
+     - Pairs of 43 um2 at W/L 30.
+     - The sndr_slow_hot row.

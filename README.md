@@ -10,7 +10,7 @@ blendfold is a 6-bit, 40 MS/s folding-and-interpolating ADC hard macro in SKY130
  clk, en ────► clock_phases ──► track, comparator clock, logic clock ──┘
 ```
 
-A transmission-gate sample-and-hold drives the gates of a base-4 folding stage directly. Four folders of seven differential-difference cells and a resistive interpolator give sixteen fine zero crossings per fold, and three cells of the first folder give the coarse signals, so coarse and fine crossings come from the same devices. Nineteen StrongARM comparators decide at the rising clock edge, and one synthesised SystemVerilog block turns their code into six bits and a ready flag on the falling edge.
+A transmission-gate sample-and-hold drives the gates of a base-4 folding stage directly. Four folders of seven differential-difference cells and a resistive interpolator give sixteen fine zero crossings per fold, and three cells of the first folder give the coarse signals, so coarse and fine crossings come from the same devices. Nineteen StrongARM comparators decide about 3 ns after the rising clock edge (4.3 ns at ss_cold), so the folding stage settles for about 15 ns, and one synthesised SystemVerilog block turns their code into six bits and a ready flag on the logic clock's falling edge, which follows clk by the same delay.
 
 ## Ports
 
@@ -19,44 +19,45 @@ A transmission-gate sample-and-hold drives the gates of a base-4 folding stage d
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | inp, inn | in | Differential input, 1.0 V peak-to-peak around 1.0 V |
 | reft, refb | in | Reference top (1.375 V) and bottom (0.625 V), from a buffered source |
-| clk | in | 40 MHz clock. The input is held on the falling edge |
+| clk | in | 40 MHz clock, high for at least 12 ns. The input is held on the falling edge |
 | en | in | Enable. Low switches off every bias, tail and ladder current and clears the logic |
-| code[5:0] | out | Offset-binary code, 0 while ready is low, changes after the falling edge of clk |
-| ready | out | High from the sixteenth falling clk edge after en rises, once the bias is good |
+| code[5:0] | out | Offset-binary code, 0 while ready is low, changes about 3 ns (tt) to 5 ns (ss_cold) after the falling edge of clk |
+| ready | out | High from the sixteenth falling edge of the logic clock (clk delayed by 2.4 to 4.5 ns) after en rises, once the bias is good |
 
 ## Results
 
-Every figure below comes from the whole `make check` run of commit 2147703 on a clean clone (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench, in the offset bench and in the model bench's block runs, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The datasheet (`doc/datasheet.rst`) lists every row with its source.
+Every figure below comes from the whole `make check` run of commit 597f380 on a clean clone with an empty HOME (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench, in the offset bench and in the model bench's block runs, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The datasheet (`doc/datasheet.rst`) lists every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 34.08 | 34.36 | 33.53 | transistors | met |
-| Code error over the staircase (LSB) | at most 1 | 0 | 1 | 1 | transistors | met |
-| DNL, sine histogram (LSB) | at most 0.5 | 0.21 | 0.43 | 0.17 | model | met |
+| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 36.01 | 35.41 | 35.60 | transistors | met |
+| SNDR at ss, 1.62 V and 85 C, with the high resistors and capacitors of ss_cold (dB) | at least 32 | | 34.57 | | transistors | met |
+| Code error over the staircase (LSB) | at most 1 | 0 | 0 | 1 | transistors | met |
+| DNL, sine histogram (LSB) | at most 0.5 | 0.27 | 0.20 | 0.26 | model | met |
 | Missing codes | 0 | 0 | 0 | 0 | model | met |
-| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 4.16 | | | transistors | met |
-| Active current at 40 MS/s (uA) | at most 1000 | 770 | | | transistors | met |
-| Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.27 | 0.033 | 2.75 | transistors | met (the 2 uA stretch goal is missed at ff_hot) |
-| Wake, en rising to ready (ns) | at most 500 | 413.6 | 439.2 | 378.2 | transistors | met (worse of en rising and a supply ramp with en high) |
+| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 3.49 | | | transistors | met |
+| Active current at 40 MS/s (uA) | at most 1000 | 777.2 | | | transistors | met |
+| Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.30 | 0.037 | 2.85 | transistors | met (the 2 uA stretch goal is missed at ff_hot) |
+| Wake, en rising to ready (ns) | at most 500 | 391.2 | 417.9 | 380.3 | transistors | met (worse of en rising and a supply ramp with en high) |
 | First code after ready against the settled code (LSB) | at most 1 | 0 | 0 | 0 | transistors | met |
 | Bias start-up to 99 % of the tail current (ns) | at most 200 | 97.6 | 82.1 | 54.1 | bias schematic | met |
-| Model SNDR against transistor SNDR (dB) | at most 1.5 | 3.50 | | | model and transistors | missed |
-| Near-Nyquist SNDR, 4096 points, stretch (dB) | at least 30 | 37.15 | 37.03 | 36.94 | model | met |
+| Model SNDR against transistor SNDR (dB) | at most 1.5 | 1.28 | 0.90 | 0.77 | model and transistors | met (ss_cold and ff_hot are printed only) |
+| Near-Nyquist SNDR, 4096 points, stretch (dB) | at least 30 | 36.28 | 35.97 | 34.76 | model | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
 | Setup and hold slack at the slow and fast corners (ns) | at least 0 | 0.875, 0.127 | | | routed logic | met |
 | Detailed-route violations | 0 | 0 | | | routed logic | met |
 
-The offset row is judged on the extracted folding stage. The same 30 seeds on the schematic of every block read 3.56 mV (`signoff sim signoff/blendfold.toml offset --schematic --samples 30`). Its margin is not real: a netlist that shifted the seeds' mismatch draws read 5.24 mV, and the folder and comparator parts add in quadrature to about 4.9 mV on either draw (design notes, Centre-crossing offset). The code error reaches its limit at ss_cold, where codes 60 and 61 read one high, and at ff_hot, where ten codes read one code off, nine of them towards mid-scale. The model agreement is missed after three recorded attempts: the transistor codes carry errors of up to 0.74 LSB that none of the model's block runs shows (design notes, Model agreement). The whole run took 32 min 0 s of wall time and 161.4 CPU-minutes on eight cores, and all three planted faults of `signoff/blendfold.toml` and the layout fault of `signoff/folding_stage.toml` were caught.
+The offset's folder and comparator parts are 2.96 mV and 2.31 mV over the 30 seeds, which add in quadrature to 3.75 mV. The staircase at ff_hot reads code 15 where it expects 16, at a fold boundary. The whole run took 22 min 7 s of wall time and 113.3 CPU-minutes on eight cores, and all three planted faults of `signoff/blendfold.toml` and the layout fault of `signoff/folding_stage.toml` were caught.
 
 The SNDR record carries a seeded input-referred noise source of 0.89 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the model's parameters, the CPU time of each bench and each design failure with its cause and fix.
 
 ## Folding stage layout
 
-The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, which places the input and reference pairs in common-centroid rows with dummies, the tails in a matched array, and the load, interpolation and coarse resistors as equal unit segments in one orientation. `make layout` draws it, writes the GDS, and extracts it with capacitances to substrate and between wires, merging the parallel fingers of each device so that the whole-converter benches run about five times faster than with one device per finger. The core measures 642 um by 115 um (73,650 um2).
+The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, which places the input and reference pairs in common-centroid rows with dummies, the tails in a matched array, and the load, interpolation and coarse resistors as equal unit segments in one orientation. The coarse resistors and their weak reset switches stand above the three coarse cells of F0, so that the coarse nodes stay small, and a grounded shield separates the output band from the reset rail. `make layout` draws it, writes the GDS, and extracts it with capacitances to substrate and between wires, merging the parallel fingers of each device so that the whole-converter benches run about five times faster than with one device per finger. The core measures 613 um by 156 um (95,800 um2).
 
 ![Folding stage layout](doc/folding_stage_layout.png)
 
-`signoff/folding_stage.toml` signs the drawn core off on its own: DRC, LVS against the schematic less its estimated wire loads, the extraction, and the worst DC crossing error of the sixteen fine signals against ideal taps (at most 0.5 LSB, 0.24 to 0.36 LSB at the three corners in the same run). `make layout-picture` redraws the picture, with a Python that has the klayout module.
+`signoff/folding_stage.toml` signs the drawn core off on its own: DRC, LVS against the schematic less its estimated wire loads, the extraction, and the worst DC crossing error of the sixteen fine signals against ideal taps (at most 0.5 LSB, 0.22, 0.25 and 0.33 LSB at tt, ss_cold and ff_hot in the same run). `make layout-picture` redraws the picture, with a Python that has the klayout module.
 
 ## Using the project
 
