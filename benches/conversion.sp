@@ -13,9 +13,10 @@
 .param peak={0.25 * pwr(10, -0.5 / 20)}
 
 * Input-referred noise, an estimate: transient devices are silent, so the
-* noise is added as one seeded differential source. The noise bench gives
+* noise is added as one seeded differential source. The noise bench gave
 * 0.729 mV at tt from .noise on the extracted folding stage with the hold
-* capacitors' kT/C, and the comparator_noise bench 198 uV at a comparator
+* capacitors' kT/C, before the folder pairs went to 43 um2 (0.745 mV
+* since), and the comparator_noise bench 198 uV at a comparator
 * input at tt. That one is referred to the input through the loaded gain at
 * S0 (0.49) times the share of the hold that the folder settles by the
 * strobe (about 0.8), 0.51 mV, so the source carries

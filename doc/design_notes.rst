@@ -47,7 +47,11 @@ Input-referred noise
    extraction loads the outputs with more capacitance than the schematic's
    wire estimates, which narrows the band over which the noise is
    integrated, and is the likely one. The conversion bench takes the
-   extracted figure, because its record runs on the extraction.
+   extracted figure, because its record runs on the extraction. With the
+   folder pairs of 43 um2 the extracted figure is 0.745 mV, with a gain at
+   S0 of 0.50 (the same command at commit 654572f), which would make the
+   conversion's source 0.90 mV. The deck keeps 0.89 mV from the earlier
+   figure.
 
 Crossed corners
 ---------------
