@@ -68,9 +68,10 @@ sample. The outputs change about 3 ns (tt) to 5 ns (ss_cold) after the
 falling edge of clk, and you should read them on the rising edge.
 
 Track lasts the high time of clk less D and a further 2 to 3 ns for the
-comparators to decide, so keep clk high for at least 12 ns: at ss_cold the
-hold then tracks for 5.4 ns, where a full-scale step settles to 0.5 LSB in
-about 4.3 ns.
+comparators to decide, so keep clk high for at least 12 ns. With the
+benches' 12.5 ns the hold tracks for 5.9 ns at ss_cold, and after a step of
+61 LSB the held input lies 0.32 LSB from its source 1 ns after the sampling
+edge (settling probe on the extracted folding stage, commit 02f8c07).
 
 Raise en and keep clk running. ready rises on the sixteenth falling edge
 of the logic clock after en, and stays low until the bias is good, so the

@@ -247,9 +247,13 @@ Clock timing
 
    The slowest decision in the probes was 2.1 ns at ss_cold for an input
    under 1 mV, so track starts 0.7 ns after it there. The sampling edge
-   to the strobe is 15.1 ns at tt and 16.3 ns at ss_cold. With a clk high
-   time of 12 ns (a 48 % duty cycle at 40 MHz) track lasts 5.4 ns at
-   ss_cold, where a full-scale step settles to 0.5 LSB in 4.3 ns.
+   to the strobe is 15.1 ns at tt and 16.3 ns at ss_cold. With clk high
+   for 12.5 ns at half swing, as in every bench, track lasts 5.9 ns at
+   ss_cold, and 1 ns after the sampling edge the held input lies 0.32 LSB
+   from its source after a step of 61 LSB (``signoff sim
+   signoff/blendfold.toml settling_probe --corner ss_cold`` on the extracted
+   folding stage of commit 02f8c07). A clk high time of 12 ns leaves
+   0.5 ns less.
 
 
 Run times and size
@@ -357,7 +361,7 @@ three times its longest run or more.
 The whole run took 22 min 7 s of wall time and 113.3 CPU-minutes
 (``/usr/bin/time`` on ``.ci/run``, 6698 s user and 99 s system), and its
 longest run, the conversion at ff_hot with its model, took 7.6 minutes
-against 20. The whole run of commit 8ff66ee on the same machine took
+against 20. No CPU ratio to an earlier run was set for this change. The whole run of commit 8ff66ee on the same machine took
 42 min 35 s and 210.6 CPU-minutes (12511 s user and 125 s system), with
 47.7 minutes in the conversion runs and 31.8 in the offset runs. No other
 simulation ran on the machine during the run of commit 597f380, and
@@ -1086,8 +1090,8 @@ Centre-crossing offset
    7. Folder pairs of 36 um by 1.2 um (43 um2, W/L 30), so that each common
       source follows a full-scale step at ss and 85 C (Design failures,
       Common sources at ss and 85 C): 3.49 mV over the 30 seeds, with a
-      folder part of 2.96 mV and a comparator part of 2.31 mV (the whole
-      run of commit 597f380).
+      folder part of 2.96 mV and a comparator part of 2.31 mV, on the
+      extracted folding stage (the whole run of commit 597f380).
       The same seeds read 3.72 mV with pairs of 45 um2 at W/L 23 and
       3.24 mV with pairs of 50 um2 at W/L 26, so over these seeds the
       figure does not follow the pair area alone.
@@ -1196,8 +1200,8 @@ Common sources at ss and 85 C
    a large step it is still falling when track ends, and its gate-source
    capacitance drags the hold node and the cells' currents with it. The
    converter's corners had not shown it, because cold ss devices are faster
-   than hot ones. Scratch conversions at the corner with the sign-off
-   netlists edited read 29.66 dB with hold capacitors of twice the area,
+   than hot ones. Scratch conversions at the corner, with the extracted
+   folding stage and the other sign-off netlists edited, read 29.66 dB with hold capacitors of twice the area,
    32.53 dB with a t_nov 1.3 ns shorter, 30.83 dB with pairs of the same
    area at W 84 um and L 0.7 um, and 32.87, 34.27 and 33.24 dB with pairs of
    50, 45 and 30 um2. The pairs are now 36 um by 1.2 um (43 um2, W/L 30),
@@ -1217,3 +1221,11 @@ Model transient operating point
    signoff/blendfold.toml model`` at each, four runs side by side). The
    shunt draws about 1 pA from a node at 1 V, which moves a hold capacitor
    by about 14 uV in a clock.
+
+Fewer model samples
+   To save CPU time the model bench's transient was cut from nine held
+   levels to seven. At ff_hot the share fit of one fine signal then had a
+   single sample beyond 10 mV below zero, against the two that it needs,
+   and the model bench stopped (``signoff sim ... conversion --corner
+   ff_hot`` on an uncommitted tree with pairs of 45 um2). The nine levels
+   were kept.
