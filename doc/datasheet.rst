@@ -75,11 +75,12 @@ edge (settling probe on the extracted folding stage, commit 02f8c07).
 
 Raise en and keep clk running. ready rises on the sixteenth falling edge
 of the logic clock after en, and stays low until the bias is good, so the
-first code with ready high is valid. Because the logic clock follows clk by
-D, en that rises within D after a falling edge of clk counts that edge.
-code reads 0 while ready is low. Dropping en clears
-code and ready at once and switches the analog blocks off. In power-down
-you may stop clk at either level.
+first code with ready high is valid. Because the logic clock follows clk
+by D, en that rises within D after a falling edge of clk counts that edge.
+code reads 0 while ready is low. Dropping en clears code and ready at once
+and switches the analog blocks off. Stop clk in power-down, at either
+level. The power-down current holds only with clk stopped, because a
+running clk keeps the track and logic clock buffers switching.
 
 Driving the macro
 -----------------
@@ -88,6 +89,7 @@ Driving the macro
   of 1.0 V.
 * Drive reft and refb from buffered references of 10 ohm or less. The
   ladder draws about 40 uA from reft, and its switches open in power-down.
+  Bring reft and refb up with or after vdd, and never drive them above vdd.
 * Give clk edges of about 0.5 ns and a high time of at least 12 ns,
   because the hold tracks in the high half of the period after the
   comparators have decided.
