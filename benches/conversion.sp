@@ -17,10 +17,9 @@
 * 0.745 mV at tt from .noise on the extracted folding stage with the hold
 * capacitors' kT/C, and the comparator_noise bench 198 uV at a comparator
 * input at tt. That one is referred to the input through the loaded gain at
-* S0 (0.49) times the share of the hold that the folder settles by the
-* strobe (about 0.8), 0.51 mV, so the estimate is
-* sqrt(0.745^2 + 0.51^2) = 0.90 mV. The source carries 0.89 mV, from an
-* earlier extraction's 0.729 mV, 1.5 % under the estimate. It takes a new value 5 ns after each
+* S0 (0.50) times the share of the hold that the folder settles by the
+* strobe (about 0.8), 0.50 mV, so the source carries
+* sqrt(0.745^2 + 0.50^2) = 0.89 mV. It takes a new value 5 ns after each
 * rising clock edge, clear of the edges, so each sample sees its own draw.
 * The whole SNDR figure is an estimate.
 .param noise_rms=0.89m
