@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists logic flow layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion conversion-nyquist signoff plots check clean
+.PHONY: all netlists logic flow layout layout-picture schematics test unit-test logic-test schematic-test symbol-test conversion conversion-nyquist conversion-phases signoff plots check clean
 
 all: netlists logic flow layout
 
@@ -127,6 +127,23 @@ conversion: all
 # on the model at the typical corner; no row judges it
 conversion-nyquist: all
 	signoff sim signoff/blendfold.toml conversion_nyquist --corner tt
+
+# Convert at ss, 1.62 V and 85 C with the samples moved across one 5.625
+# degree step of the input in sixteenths, one run per phase (make -j 8), and
+# print the worst record
+PHASES := 30.0000 29.6484 29.2969 28.9453 28.5938 28.2422 27.8906 27.5391 \
+	27.1875 26.8359 26.4844 26.1328 25.7812 25.4297 25.0781 24.7266
+
+conversion-phases: $(PHASES:%=build/phases/%.log)
+	@grep -H 'sndr_db=' $^ | sed 's|build/phases/\(.*\)\.log:.*sndr_db=|record_phase \1: sndr_db |' | sort -n -k3 \
+	    | tee build/phases/summary.txt
+	@test $$(wc -l < build/phases/summary.txt) -eq $(words $(PHASES)) || { echo "a phase printed no sndr_db"; exit 1; }
+	@echo "worst: $$(head -1 build/phases/summary.txt)"
+
+build/phases/%.log: all
+	@mkdir -p build/phases
+	signoff sim signoff/blendfold.toml conversion_phase --corner ss_cold --at temp=85 -D record_phase=$* -j 1 \
+	    --out build/phases/$* > $@
 
 # Sign-off, whole, on each configuration
 signoff: all

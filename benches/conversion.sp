@@ -25,10 +25,11 @@
 .param noise_rms=0.89m
 
 vdd vdd 0 {vdd}
-* The record starts at clock 10. The phase at t = 0 is 30 degrees plus 11
+* The record starts at clock 10. The phase at t = 0 is record_phase plus 11
 * clocks of the input, so the samples fall where they fall in a record that
 * starts at clock 21 after the sixteen-clock wake-up.
-.param phase={30 + 360 * fin * 11 * 25n}
+.param record_phase=30
+.param phase={record_phase + 360 * fin * 11 * 25n}
 vinp inp_source 0 sin(1.0 {peak} {fin} 0 0 {phase})
 vinn inn_source 0 sin(1.0 {-peak} {fin} 0 0 {phase})
 vnoise inp_noisy inp_source dc 0 trrandom(2 25n 5n {noise_rms} 0)

@@ -34,17 +34,17 @@ vr21 r21 0 {1.0 + (21 - 12) * 31.25m}
 vr22 r22 0 {1.0 + (22 - 12) * 31.25m}
 vr23 r23 0 {1.0 + (23 - 12) * 31.25m}
 vr24 r24 0 {1.0 + (24 - 12) * 31.25m}
-itail0 0 tail0 8u
-xd0 tail0 tail0 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+itail0 0 tail0 9u
+xd0 tail0 tail0 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=7.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-itail1 0 tail1 8u
-xd1 tail1 tail1 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+itail1 0 tail1 9u
+xd1 tail1 tail1 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=7.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-itail2 0 tail2 8u
-xd2 tail2 tail2 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+itail2 0 tail2 9u
+xd2 tail2 tail2 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=7.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-itail3 0 tail3 8u
-xd3 tail3 tail3 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+itail3 0 tail3 9u
+xd3 tail3 tail3 0 0 sky130_fd_pr__nfet_01v8 L=7.5 W=7.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 vinp inp_source 0 {1.0 + (x - 32) * lsb / 2}
 vinn inn_source 0 {1.0 - (x - 32) * lsb / 2}

@@ -370,13 +370,26 @@ class ConversionDeckTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "deck.sp"
             path.write_text("* title\n.param fin=4.375meg\n.param phase={30 + 360 * fin * 11 * 25n}\n.end\n")
-            body = deck_body(path, 40e6 * 31 / 64)
+            body = deck_body(path, {"fin": 40e6 * 31 / 64})
             self.assertIn(".param fin=19375000", body)
             self.assertNotIn(".param fin=4.375meg", body)
             self.assertIn(".param phase={30 + 360 * fin * 11 * 25n}", body)
             path.write_text("* title\n.param freq=4.375meg\n.end\n")
             with self.assertRaises(ValueError):
-                deck_body(path, 19.375e6)
+                deck_body(path, {"fin": 19.375e6})
+
+    def test_another_phase(self):
+        print("conversion deck with its samples 1.2 degrees earlier on the sine")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "deck.sp"
+            path.write_text("* title\n.param fin=4.375meg\n.param record_phase=30\n"
+                            ".param phase={record_phase + 360 * fin * 11 * 25n}\n.end\n")
+            self.assertEqual(deck_parameter(path, "record_phase"), 30)
+            body = deck_body(path, {"record_phase": 28.8})
+            self.assertIn(".param record_phase=28.8", body)
+            self.assertIn(".param fin=4.375meg", body)
+            with self.assertRaises(ValueError):
+                deck_body(path, {"record_phase": 28.8, "start_phase": 1})
 
 
 if __name__ == "__main__":

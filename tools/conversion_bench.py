@@ -21,25 +21,28 @@ CYCLES = 7
 CLOCK_HZ = 40e6
 
 
-def deck_body(path, frequency=None):
+def deck_body(path, values=None):
     """The deck less its title, model library, own supply value and .end, with its includes made absolute.
 
-    A frequency in Hz replaces the deck's own input frequency fin.
+    `values` maps a plain .param of the deck, such as fin or record_phase, to the number that replaces it.
     """
+    values = values or {}
     lines = []
-    replaced = False
+    replaced = set()
     for line in path.read_text().splitlines()[1:]:
         if re.match(r"\s*\.(lib\s|end\s*$|param\s+vdd\s*=)", line, re.I):
             continue
-        if frequency is not None and re.match(r"\s*\.param\s+fin\s*=", line, re.I):
-            line = f".param fin={frequency:.12g}"
-            replaced = True
+        parameter = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
+        if parameter and parameter[1] in values:
+            line = f".param {parameter[1]}={values[parameter[1]]:.12g}"
+            replaced.add(parameter[1])
         include = re.match(r"(\s*\.include\s+)\"?([^\"\s]+)\"?\s*$", line, re.I)
         if include and not os.path.isabs(include[2]):
             line = f'{include[1]}"{ROOT / include[2]}"'
         lines.append(line)
-    if frequency is not None and not replaced:
-        raise ValueError(f"{path} sets no .param fin to replace")
+    missing = sorted(set(values) - replaced)
+    if missing:
+        raise ValueError(f"{path} sets no .param {', '.join(missing)} to replace")
     return lines
 
 
@@ -51,16 +54,20 @@ def deck_parameter(path, name):
     return float(match[1]) * {"meg": 1e6, "m": 1e-3, "u": 1e-6, None: 1.0}[match[2]]
 
 
-def run_transistors(folder, header, netlist, frequency):
+def run_transistors(folder, header, netlist, values):
     """Run the deck on the sign-off cells, with the corner's header last so that its supply wins."""
     run_ngspice(folder, "conversion", ["* blendfold conversion on the sign-off cells", f'.include "{netlist}"',
-                                       *deck_body(DECK, frequency), f'.include "{header}"', ".end"])
+                                       *deck_body(DECK, values), f'.include "{header}"', ".end"])
 
 
 def main():
     parser = argparse.ArgumentParser(description="the conversion deck on transistors and on the model")
     parser.add_argument("--cycles", type=int, default=CYCLES, help=f"input periods in {SAMPLES} samples")
-    cycles = parser.parse_args().cycles
+    parser.add_argument("--phase", type=float, help="the deck's record_phase in degrees, which sets where the "
+                        "samples fall on the sine")
+    parser.add_argument("--no-model", action="store_true", help="convert on the transistors only")
+    arguments = parser.parse_args()
+    cycles = arguments.cycles
     if not 0 < cycles < SAMPLES / 2 or math.gcd(cycles, SAMPLES) != 1:
         raise ValueError(f"{cycles} periods in {SAMPLES} samples is no coherent record below Nyquist")
     folder, header, netlist = environment_paths()
@@ -72,14 +79,21 @@ def main():
     if cycles == CYCLES and not math.isclose(deck_parameter(DECK, "fin"), frequency):
         raise ValueError(f"the deck's input of {deck_parameter(DECK, 'fin')} Hz is not {CYCLES} periods in "
                          f"{SAMPLES} clocks")
-    print(f"conversion: {cycles} periods in {SAMPLES} samples, {frequency / 1e6:.6g} MHz", flush=True)
-    run_transistors(folder, header, netlist, None if cycles == CYCLES else frequency)
+    values = {} if cycles == CYCLES else {"fin": frequency}
+    if arguments.phase is not None:
+        values["record_phase"] = arguments.phase
+    record_phase = values.get("record_phase", deck_parameter(DECK, "record_phase"))
+    print(f"conversion: {cycles} periods in {SAMPLES} samples, {frequency / 1e6:.6g} MHz, record phase "
+          f"{record_phase:.4g} degrees", flush=True)
+    run_transistors(folder, header, netlist, values)
     print(f"conversion: reading {folder / 'conversion_codes.txt'} at vdd {vdd} V")
     clocks, codes, ready, _ = read_codes(folder / "conversion_codes.txt", vdd)
     record = window(clocks, codes, ready, FIRST_CLOCK, SAMPLES)
     print("codes " + " ".join(str(code) for code in record))
     transistors = sndr_db(record, cycles)
     print(f"sndr_db = {transistors:.3f}")
+    if arguments.no_model:
+        return
 
     # Model on the same input, with its parameters measured here at the
     # same corner; its record starts 64 clocks later, a whole number of input
@@ -90,7 +104,7 @@ def main():
 
     # Peak and phase of the deck's differential sine
     amplitude = 0.5 * 10 ** (-0.5 / 20)
-    phase = 30 + 360 * frequency * 11 * 25e-9
+    phase = record_phase + 360 * frequency * 11 * 25e-9
     image = compile_model(folder)
     model_codes = run_record(folder, image, parameters_file, "conversion", frequency, amplitude, phase,
                              SAMPLES, FIRST_CLOCK + SAMPLES)

@@ -5,10 +5,11 @@ import sys
 
 from sheet import JUNCTIONS, Drawing
 
-# PMOS mirror finger, 4 uA at tt
+# PMOS mirror finger, 4 uA at tt, and the tail lines' wider finger, 4.5 uA
 PW, PL = 1.4, 0.7
-# folder tail device, 8 uA at tt
-TW, TL, TNF = 6, 7.5, 2
+LW = 1.75
+# folder tail device, 9 uA at tt
+TW, TL, TNF = 7.5, 7.5, 2
 # boost gear: copies of each diode branch added while starting
 GEAR = 11
 # Logic pull-ups; QUIET where the PMOS is off in power-down, because L 0.15 leaks
@@ -145,7 +146,7 @@ def startup(sheet):
     sheet.heading("start-up", x - 60, -800)
 
     # Sense core current against about 1 uA
-    sense = sheet.mos("MRD", "pfet_01v8", x, PMOS_A, w=2 * PW, l=PL, nf=2, why="copy of MPL, trips near 12% of 8 uA")
+    sense = sheet.mos("MRD", "pfet_01v8", x, PMOS_A, w=2 * PW, l=PL, nf=2, why="copy of MP1, trips near 12% of 8 uA")
     sheet.wire(sense.s, (x + 20, VDD_A))
     sheet.wire(sense.g, (x - 20, PGATE))
     cascode = sheet.mos("MRC2", "nfet_01v8", x, -150, w=0.42, l=0.15, why="cascode hides the long stack")
@@ -277,8 +278,8 @@ def tail_line(sheet, line):
     sheet.heading(f"tail line {line}", x - 60, -800)
 
     # Diode branch, the same device as a folder tail
-    mirror = sheet.mos(f"MPL{line}", "pfet_01v8", x, PMOS_A, w=2 * PW, l=PL, nf=2,
-                       why="two fingers, 8 uA" if first else "", at=(x - 160, -560))
+    mirror = sheet.mos(f"MPL{line}", "pfet_01v8", x, PMOS_A, w=2 * LW, l=PL, nf=2,
+                       why="two fingers of 1.75 um, 9 uA for folder speed" if first else "", at=(x - 160, -560))
     diode = sheet.mos(f"MD{line}", "nfet_01v8", x, NMOS_A, w=TW, l=TL, nf=TNF,
                       why="a folder tail, 1:1 mirror" if first else "", at=(x - 160, 650))
     sheet.wire(mirror.s, (x + 20, VDD_A))
@@ -293,7 +294,7 @@ def tail_line(sheet, line):
     sheet.wire(clamp.s, (x + 180, VSS_A))
 
     # Gear, separate copies of the diode branch
-    copies = sheet.mos(f"MPB{line}_", "pfet_01v8", gx, PMOS_A, w=2 * PW, l=PL, nf=2, count=GEAR,
+    copies = sheet.mos(f"MPB{line}_", "pfet_01v8", gx, PMOS_A, w=2 * LW, l=PL, nf=2, count=GEAR,
                        why=f"{GEAR} copies of MPL" if first else "", at=(gx + 110, -560))
     diodes = sheet.mos(f"ME{line}_", "nfet_01v8", gx, NMOS_A, w=TW, l=TL, nf=TNF, count=GEAR,
                        why=f"{GEAR} copies of MD, each at the density of a tail" if first else "", at=(gx - 40, 650))
@@ -332,7 +333,7 @@ def comparator(sheet):
     compare = 1480
 
     # Replica of a folder tail against half a mirror
-    reference = sheet.mos("MREF", "pfet_01v8", x, PMOS_B, w=PW, l=PL, why="one finger, 4 uA")
+    reference = sheet.mos("MREF", "pfet_01v8", x, PMOS_B, w=LW, l=PL, why="one wider finger, 4.5 uA")
     cascode = sheet.mos("MRC", "nfet_01v8", x, 1620, w=0.42, l=0.15, why="minimum cascode keeps compare off tail0")
     replica = sheet.mos("MREP", "nfet_01v8", x, NMOS_B, w=TW, l=TL, nf=TNF, why="a folder tail, trips at 60 to 85%")
     sheet.wire(reference.s, (x + 20, VDD_B))

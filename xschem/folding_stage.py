@@ -7,12 +7,12 @@ from sheet import Drawing
 
 # Device sizes
 PAIR = dict(model="nfet_01v8_lvt", w=36, l=1.2, nf=4)
-TAIL = dict(model="nfet_01v8", w=6, l=7.5, nf=2)
+TAIL = dict(model="nfet_01v8", w=7.5, l=7.5, nf=2)
 RESET = dict(model="pfet_01v8_lvt", w=4, l=0.35, nf=1)
 RESET_COARSE = dict(model="pfet_01v8_lvt", w=0.42, l=4, nf=1)
-LOAD = dict(w=4, l=120)
-SEGMENT = dict(w=1, l=37)
-COARSE = dict(w=1, l=45)
+LOAD = dict(w=4, l=96)
+SEGMENT = dict(w=1, l=29.6)
+COARSE = dict(w=1, l=36)
 
 FOLDER_CELLS = [
     [-16, 0, 16, 32, 48, 64, 80],
@@ -28,13 +28,13 @@ WIRE_FOLDER = "40f"
 WIRE_INTERPOLATION = "15f"
 WIRE_COARSE = "15f"
 
-PAIR_WHY = ("43 um2 for 0.84 mV Vt sigma; larger, the common source that the 8 uA tail discharges lags "
-            "a full-scale step past the track at ss, 85 C. W/L 30 keeps 4 uA in weak inversion for gm")
-TAIL_WHY = "same device as the bias diode, 1:1 of 8 uA. W/L 0.8 puts gm/I near 7 per volt for current matching, L 7.5 for output resistance"
+PAIR_WHY = ("43 um2 for 0.84 mV Vt sigma; larger, the common source that the 9 uA tail discharges lags "
+            "a full-scale step past the track at ss, 85 C. W/L 30 keeps 4.5 uA near weak inversion for gm")
+TAIL_WHY = "same device as the bias diode, 1:1 of 9 uA. W/L 1 puts gm/I near 7 per volt for current matching, L 7.5 for output resistance"
 BALANCE_WHY = "copy of a cell, so the balancing current and drain load match"
-LOAD_WHY = "about 10 kohm, 0.56 V drop at 56 uA for gain, 480 um2 for 0.1 % matching"
-SEGMENT_WHY = "12.4 kohm, a string of four is 5 RL so the folder gain is kept"
-COARSE_WHY = "15 kohm, above RL so the coarse signal crosses once"
+LOAD_WHY = "about 8 kohm, 0.5 V drop at 63 uA for gain, low enough to settle by the strobe at ss, 85 C; 384 um2 for 0.1 % matching"
+SEGMENT_WHY = "9.9 kohm, a string of four is 5 RL so the folder gain is kept"
+COARSE_WHY = "12 kohm, above RL so the coarse signal crosses once"
 RESET_WHY = "shorts the pair while the hold tracks, 3.8 kohm at ss_cold, so each hold settles from zero"
 RESET_COARSE_WHY = ("about 200 kohm, far above 2 Rc: a coarse pair settles through Rc within the hold, and a hard "
                     "short would take the coarse cell's current out of F0 and leave F0 slow to recover")
