@@ -14,15 +14,15 @@
 
 * Input-referred noise, an estimate: transient devices are silent, so the
 * noise is added as one seeded differential source. The noise bench gives
-* 0.745 mV at tt from .noise on the extracted folding stage with the hold
+* 0.823 mV at tt from .noise on the extracted folding stage with the hold
 * capacitors' kT/C, and the comparator_noise bench 198 uV at a comparator
 * input at tt. That one is referred to the input through the loaded gain at
-* S0 (0.50) times the share of the hold that the folder settles by the
-* strobe (about 0.8), 0.50 mV, so the source carries
-* sqrt(0.745^2 + 0.50^2) = 0.89 mV. It takes a new value 5 ns after each
+* S0 (0.45) times the share of the hold that the folder settles by the
+* strobe (about 0.8), 0.55 mV, so the source carries
+* sqrt(0.823^2 + 0.55^2) = 0.99 mV. It takes a new value 5 ns after each
 * rising clock edge, clear of the edges, so each sample sees its own draw.
 * The whole SNDR figure is an estimate.
-.param noise_rms=0.89m
+.param noise_rms=0.99m
 
 vdd vdd 0 {vdd}
 * The record starts at clock 10. The phase at t = 0 is record_phase plus 11
