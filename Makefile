@@ -135,7 +135,7 @@ PHASES := 30.0000 29.6484 29.2969 28.9453 28.5938 28.2422 27.8906 27.5391 \
 	27.1875 26.8359 26.4844 26.1328 25.7812 25.4297 25.0781 24.7266
 
 conversion-phases: $(PHASES:%=build/phases/%.log)
-	@grep -H 'sndr_db=' $^ | sed 's|build/phases/\(.*\)\.log:.*sndr_db=|record_phase \1: sndr_db |' | sort -n -k3 \
+	@grep -H 'sndr_db=' $^ | sed 's|build/phases/\(.*\)\.log:.*sndr_db=|record_phase \1: sndr_db |' | sort -n -k4 \
 	    | tee build/phases/summary.txt
 	@test $$(wc -l < build/phases/summary.txt) -eq $(words $(PHASES)) || { echo "a phase printed no sndr_db"; exit 1; }
 	@echo "worst: $$(head -1 build/phases/summary.txt)"

@@ -40,12 +40,14 @@ Track delay
    (Design failures).
 
 Input-referred noise
-   The noise bench reads 0.745 mV at tt on the extracted folding stage,
-   with a loaded gain at S0 of 0.50 (``signoff sim signoff/blendfold.toml
-   noise --corner tt`` at commit 654572f). The comparators' 198 uV at
+   The noise bench reads 0.823 mV at tt on the extracted folding stage,
+   with a loaded gain at S0 of 0.45 (``signoff sim signoff/blendfold.toml
+   noise --corner tt`` at commit efabda9). The comparators' 198 uV at
    their inputs (comparator_noise bench at tt), referred to the input
    through that gain and a settled share of about 0.8 at the strobe, adds
-   0.50 mV, so the conversion bench's seeded source carries 0.89 mV. With
+   0.55 mV, so the conversion bench's seeded source carries 0.99 mV. With
+   the tails of 7.7 uA and the longer loads of commit 654572f the bench
+   read 0.745 mV with a gain of 0.50, and the source carried 0.89 mV. With
    the earlier folder pairs of 59 um2 the bench read 0.729 mV on the
    extraction and 1.027 mV on the schematic (``--schematic``), with a gain
    of 0.49 in both. The cause of that difference was not analysed. The
@@ -95,12 +97,18 @@ bias, which added tt at 1.62 V and 85 C and at 1.98 V and -40 C.
      - met, after three mends (below)
    * - folding_stage (folding_stage, extracted)
      - crossing_error_lsb, at most 0.5
-     - 0.534 LSB (fs, 1.98 V, 85 C), 0.510 LSB (ss, 1.62 V, 85 C)
-     - missed, not a row
-   * - whole converter (conversion)
+     - 0.508 LSB (fs, 1.98 V, 85 C), 0.484 LSB (ss, 1.62 V, 85 C)
+     - missed at fs, not a row
+   * - whole converter (conversion_phase, sixteen phases)
      - sndr_db, at least 32
-     - 34.57 dB (ss, 1.62 V, 85 C, with high resistors and capacitors)
-     - met, the sndr_slow_hot row
+     - 32.48 dB (ss, 1.62 V, 85 C, with high resistors and capacitors, at
+       28.59 degrees)
+     - met, the sndr_slow_hot and sndr_slow_hot_phase rows
+
+The first five rows ran before the tails were raised to 9 uA (Design
+failures, Phase of the slow-hot record), and were not repeated. The folding stage row ran on
+the layout of commit efabda9, and the whole converter row is the sweep of
+commit 48d11dc.
 
 The bias first read 223.5 ns at tt, 1.98 V and -40 C, where a release glitch
 of about 1 ns reached -1.06 %. Its release driver went back to minimum size,
@@ -110,22 +118,25 @@ switch mends. bias_good rose to 0.44 V during a 100 ns supply ramp at ff_hot
 after one of its pull-ups had been given L 0.3, which was taken back.
 
 The folding stage's end crossings move outwards at 85 C with the ss and fs
-devices. The bench holds every tail at 8 uA, and at full scale the common
+devices. The bench holds every tail at 9 uA, and at full scale the common
 source of the end cells' input pairs falls to about 0.3 V, where the long
-tails start to lose current, so the end folds' balance shifts. With the
-folder pairs of 43 um2 the bench reads 0.534 and 0.510 LSB at fs, 1.98 V and
-85 C and at ss, 1.62 V and 85 C (``signoff sim`` of the folding_stage bench
-on a scratch configuration of tt and these two corners, on the layout of
-commit 597f380). These corners are not among the sign-off corners, so
-no row fails. Pairs of 59 um2 read 0.495 and 0.433 LSB there, and pairs of
+tails start to lose current, so the end folds' balance shifts. The bench
+reads 0.508 and 0.484 LSB at fs, 1.98 V and 85 C and at ss, 1.62 V and
+85 C (``signoff sim`` of the folding_stage bench on a scratch configuration
+of tt and these two corners, on the layout of commit efabda9). These
+corners are not among the sign-off corners, so no row fails. With the
+tails of 8 uA and the longer loads of commit 597f380 it read 0.534 and
+0.510 LSB. Pairs of 59 um2 read 0.495 and 0.433 LSB there, and pairs of
 45 um2 at W/L 23 read 0.643 and 0.602 LSB, because a lower W/L needs more
 gate voltage for the same current and drops the common source further.
 The choice of the pairs is in Design failures (Common sources at ss and
 85 C).
 
 The whole converter runs at ss, 1.62 V and 85 C with the high resistors
-and capacitors of ss_cold (the sndr_slow_hot row), because that crossing is
-the slowest for the folding stage and the hold. The other crossings were
+and capacitors of ss_cold (the sndr_slow_hot and sndr_slow_hot_phase rows),
+because that crossing is the slowest for the folding stage and the hold.
+``make -j 8 conversion-phases`` runs the same record there at sixteen
+phases across one 5.625 degree step of the input. The other crossings were
 not run on the whole converter, because one conversion run takes about 12
 CPU-minutes with its model.
 
@@ -139,7 +150,7 @@ where the transistors read 34.08 dB. The settling probe
 (``signoff sim signoff/blendfold.toml settling_probe --corner tt``, a bench
 that no row uses) finds where that loss came from. It runs the clock
 phases, the hold, the extracted folding stage and all nineteen comparators
-with ideal taps and 8 uA tails, holds sixteen levels next to the
+with ideal taps and 9 uA tails, holds sixteen levels next to the
 transitions that strayed in the record and far from them, and compares
 each fine signal at the strobe with the DC sweep of the same folding stage
 at the held input. It prints each folder output from the reset release to
@@ -262,7 +273,7 @@ Run times and size
 
 The whole converter holds 2202 transistors: 1087 in the analog blocks (the
 nineteen comparators count 646 of them) and 1115 in the 88 kit cells of the
-logic. The drawn folding stage measures 613 um by 156 um.
+logic. The drawn folding stage measures 613 um by 150 um.
 
 The times below are the wall time of each run in the whole ``make check``
 run of commit 597f380 on a clean clone with an empty HOME, taken from the
@@ -575,7 +586,7 @@ The model bench measures the parameters at its corner with nominal devices
 in two ngspice runs on the sign-off netlists, the folding stage extracted:
 
 * ``benches/model_dc.inc``: the reference ladder's 25 taps at DC, and a DC
-  sweep of the folding stage with ideal taps and 8 uA tails from -40 to
+  sweep of the folding stage with ideal taps and 9 uA tails from -40 to
   +40 LSB in quarter-LSB steps. Each folder output (S0, S4, S8, S12) is
   fitted by least squares. The fit's crossings against the swept ones give
   the interpolation error of each of the 65 transitions, and the coarse
@@ -637,7 +648,7 @@ folding stage's DC crossings plus the signal offsets.
 Model agreement
    The conversion bench runs the model at tt on the same 64 samples as the
    transistors: the same sine, amplitude and phase, a record starting 64
-   clocks later (seven input periods), and the deck's 0.89 mV of input
+   clocks later (seven input periods), and the deck's seeded input
    noise. Three attempts missed the 1.5 dB limit:
 
    1. Static folders, interpolation, ladder and hold, one settled share and
@@ -1212,6 +1223,63 @@ Common sources at ss and 85 C
    50, 45 and 30 um2. The pairs are now 36 um by 1.2 um (43 um2, W/L 30),
    and the drawn stage reads 34.57 dB there (whole run of commit 597f380).
    The clock timing is unchanged.
+
+Phase of the slow-hot record
+   The sndr_slow_hot row runs one record, and its samples fall where few of
+   them lie near a transition. With the samples moved across one 5.625
+   degree step of the input in sixteenths, and at 28.8 degrees, the records
+   at ss, 1.62 V and 85 C read 31.02 to 34.57 dB with a mean of 32.75 dB,
+   and four of the seventeen missed 32 dB (the conversion_phase bench with
+   ``-D record_phase`` from 24.73 to 30 degrees, ``signoff sim
+   signoff/blendfold.toml conversion_phase --corner ss_cold --at temp=85``,
+   on commit 2ee5700 with the bench added, the deck's seeded noise source
+   included). The record at 28.8 degrees read 31.71 dB. The settling probe
+   at that corner put the fine signals near their crossings up to 3 mV from
+   their share of the settled value at the strobe, with shares of 0.81 to
+   0.88, and after a step of 61 LSB the held input moved on by 0.33 LSB
+   from 1 ns after the sampling edge to the strobe. Both come from the
+   folders' speed, because the loads set the output time constant and each
+   common source is discharged by its tail alone.
+
+   Each attempt ran the same seventeen records on a scratch tree, eight
+   runs side by side.
+
+   #. Tail lines at 8.9 uA at tt instead of 7.7 uA (mirror fingers of
+      1.75 um in place of 1.4 um), tails of 7.5 um by 7.5 um for the same
+      current density, and loads, strings and Rc a fifth shorter:
+      32.48 to 35.62 dB, mean 34.12 dB. The probe read strays of up to
+      2.2 mV, shares of 0.88 to 0.94 and a movement of 0.15 LSB after the
+      step, and the active current at tt rose from 777 to 854 uA. This is
+      the design.
+   #. Tail lines at 11.5 uA (three fingers of 1.4 um), tails of 9 um and
+      loads of two thirds: 1014.7 uA at tt against 1000 uA, so the
+      attempt was dropped and its sweep stopped.
+   #. Tail lines at 9.7 uA (fingers of 2 um) on the folding stage of
+      attempt 1: 32.02 to 34.70 dB, mean 33.31 dB. More current drops each
+      end cell's common source further at full scale, where its tail
+      leaves saturation. The folding stage bench at ss, 1.62 V and 85 C
+      with high resistors and capacitors and 10 uA ideal tails put the end
+      crossings up to 0.58 LSB outwards, against 0.48 LSB before the
+      change.
+   #. Attempt 3 with tails of 12 um by 7.5 um, for a lower saturation
+      voltage: end crossings within 0.31 LSB in that bench, 907 uA at tt,
+      and over eight of the phases 32.51 to 35.34 dB, mean 33.45 dB,
+      against 33.59 dB for attempt 1 on the same eight. Dropped, with the
+      rest of its sweep.
+   #. Tails of 12 um at 8.9 uA with loads a tenth shorter: end crossings
+      within 0.35 LSB, no code error at ff_hot, and over eight of the
+      phases 32.01 to 34.59 dB, mean 32.90 dB. Dropped, with the rest of
+      its sweep.
+
+   Why the wider tails read lower than attempt 1 was not analysed. The
+   records move by about a decibel from one sixteenth to the next, so the
+   worst of seventeen is a coarse figure. With the noise source raised to
+   0.99 mV for the lower folder gain (Sizing runs, Input-referred noise),
+   ``make -j 8 conversion-phases`` on commit 48d11dc reads 32.48 to
+   35.47 dB over the sixteen phases, with a mean of 34.13 dB and the worst
+   at 28.59 degrees, and the sndr_slow_hot_phase row holds the record at
+   28.8 degrees. The sixteen runs took about 8.5 minutes each, eight side
+   by side.
 
 Model transient operating point
    The model bench's block transient found no operating point at ss,

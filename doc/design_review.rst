@@ -227,9 +227,9 @@ its netlists, benches and notes were read and its schematics were opened.
        input at tt from .noise at the evaluation bias weighted by the
        integration window (``signoff sim signoff/blendfold.toml
        comparator_noise --corner tt``, comparator schematic). Referred to the input through the loaded gain
-       and the settled share of the hold it is 0.50 mV, and the conversion
-       bench's seeded source now carries 0.89 mV with the extracted folding
-       stage (0.745 mV) and kT/C, and says that the figure is an estimate.
+       and the settled share of the hold it is 0.55 mV, and the conversion
+       bench's seeded source now carries 0.99 mV with the extracted folding
+       stage (0.823 mV) and kT/C, and says that the figure is an estimate.
      - The conversion bench and the comparator_noise bench.
    * - F5
      - The leaf schematics are grids of devices joined only by net labels,

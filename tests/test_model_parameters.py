@@ -350,46 +350,48 @@ class ModelHoldCurveTest(unittest.TestCase):
 
 class ConversionDeckTest(unittest.TestCase):
 
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "deck.sp"
+
     def test_deck_body_and_parameters(self):
         print("conversion deck as the command runs it")
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "deck.sp"
-            path.write_text("* title\n.lib /kit/models.lib tt\n.include spice/top.spice\n.param vdd=1.8\n"
-                            ".param fin=4.375meg\n.param noise_rms=0.89m\nvdd vdd 0 {vdd}\n.end\n")
-            body = deck_body(path)
-            self.assertEqual(body[0], f'.include "{model.ROOT / "spice/top.spice"}"')
-            self.assertFalse(any(line.startswith((".lib", ".end", "* title", ".param vdd")) for line in body))
-            self.assertIn("vdd vdd 0 {vdd}", body)
-            self.assertEqual(deck_parameter(path, "fin"), 4.375e6)
-            self.assertAlmostEqual(deck_parameter(path, "noise_rms"), 0.89e-3)
-            with self.assertRaises(ValueError):
-                deck_parameter(path, "peak")
+        path = self.path
+        path.write_text("* title\n.lib /kit/models.lib tt\n.include spice/top.spice\n.param vdd=1.8\n"
+                        ".param fin=4.375meg\n.param noise_rms=0.89m\nvdd vdd 0 {vdd}\n.end\n")
+        body = deck_body(path)
+        self.assertEqual(body[0], f'.include "{model.ROOT / "spice/top.spice"}"')
+        self.assertFalse(any(line.startswith((".lib", ".end", "* title", ".param vdd")) for line in body))
+        self.assertIn("vdd vdd 0 {vdd}", body)
+        self.assertEqual(deck_parameter(path, "fin"), 4.375e6)
+        self.assertAlmostEqual(deck_parameter(path, "noise_rms"), 0.89e-3)
+        with self.assertRaises(ValueError):
+            deck_parameter(path, "peak")
 
     def test_another_frequency(self):
         print("conversion deck with 31 periods in 64 samples")
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "deck.sp"
-            path.write_text("* title\n.param fin=4.375meg\n.param phase={30 + 360 * fin * 11 * 25n}\n.end\n")
-            body = deck_body(path, {"fin": 40e6 * 31 / 64})
-            self.assertIn(".param fin=19375000", body)
-            self.assertNotIn(".param fin=4.375meg", body)
-            self.assertIn(".param phase={30 + 360 * fin * 11 * 25n}", body)
-            path.write_text("* title\n.param freq=4.375meg\n.end\n")
-            with self.assertRaises(ValueError):
-                deck_body(path, {"fin": 19.375e6})
+        path = self.path
+        path.write_text("* title\n.param fin=4.375meg\n.param phase={30 + 360 * fin * 11 * 25n}\n.end\n")
+        body = deck_body(path, {"fin": 40e6 * 31 / 64})
+        self.assertIn(".param fin=19375000", body)
+        self.assertNotIn(".param fin=4.375meg", body)
+        self.assertIn(".param phase={30 + 360 * fin * 11 * 25n}", body)
+        path.write_text("* title\n.param freq=4.375meg\n.end\n")
+        with self.assertRaises(ValueError):
+            deck_body(path, {"fin": 19.375e6})
 
     def test_another_phase(self):
         print("conversion deck with its samples 1.2 degrees earlier on the sine")
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "deck.sp"
-            path.write_text("* title\n.param fin=4.375meg\n.param record_phase=30\n"
-                            ".param phase={record_phase + 360 * fin * 11 * 25n}\n.end\n")
-            self.assertEqual(deck_parameter(path, "record_phase"), 30)
-            body = deck_body(path, {"record_phase": 28.8})
-            self.assertIn(".param record_phase=28.8", body)
-            self.assertIn(".param fin=4.375meg", body)
-            with self.assertRaises(ValueError):
-                deck_body(path, {"record_phase": 28.8, "start_phase": 1})
+        path = self.path
+        path.write_text("* title\n.param fin=4.375meg\n.param record_phase=30\n"
+                        ".param phase={record_phase + 360 * fin * 11 * 25n}\n.end\n")
+        self.assertEqual(deck_parameter(path, "record_phase"), 30)
+        body = deck_body(path, {"record_phase": 28.8})
+        self.assertIn(".param record_phase=28.8", body)
+        self.assertIn(".param fin=4.375meg", body)
+        with self.assertRaises(ValueError):
+            deck_body(path, {"record_phase": 28.8, "start_phase": 1})
 
 
 if __name__ == "__main__":

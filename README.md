@@ -53,7 +53,7 @@ The SNDR record carries a seeded input-referred noise source of 0.89 mV, an esti
 
 ## Folding stage layout
 
-The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, which places the input and reference pairs in common-centroid rows with dummies, the tails in a matched array, and the load, interpolation and coarse resistors as equal unit segments in one orientation. The coarse resistors and their weak reset switches stand above the three coarse cells of F0, so that the coarse nodes stay small, and a grounded shield separates the output band from the reset rail. `make layout` draws it, writes the GDS, and extracts it with capacitances to substrate and between wires, merging the parallel fingers of each device so that the whole-converter benches run about five times faster than with one device per finger. The core measures 613 um by 156 um (95,800 um2).
+The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, which places the input and reference pairs in common-centroid rows with dummies, the tails in a matched array, and the load, interpolation and coarse resistors as equal unit segments in one orientation. The coarse resistors and their weak reset switches stand above the three coarse cells of F0, so that the coarse nodes stay small, and a grounded shield separates the output band from the reset rail. `make layout` draws it, writes the GDS, and extracts it with capacitances to substrate and between wires, merging the parallel fingers of each device so that the whole-converter benches run about five times faster than with one device per finger. The core measures 613 um by 150 um (92,100 um2).
 
 ![Folding stage layout](doc/folding_stage_layout.png)
 
@@ -72,6 +72,10 @@ Convert the 4.375 MHz sine once at the typical corner:
 Convert a 19.375 MHz sine (31 periods in 64 samples) on the transistors and on the model at the typical corner. No row judges this run:
 
     make conversion-nyquist
+
+Convert at ss, 1.62 V and 85 C with the high resistors and capacitors, with the samples moved across one 5.625 degree step of the input in sixteenths, and print the worst of the sixteen records. Its sixteen runs take about 8 CPU-minutes each, so give it the cores:
+
+    make -j 8 conversion-phases
 
 Run the tests and the whole sign-off, as CI does:
 
