@@ -99,7 +99,7 @@ Specification and measured figures
 ----------------------------------
 
 Every figure below comes from the sign-off run of ``make check`` on a clean
-clone of commit 597f380, with the kit's models at three corners: tt
+clone of commit 33cf86e, with the kit's models at three corners: tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 85 C, 1.98 V).
 The source column says what was simulated. Transistors means every analog
 block on the kit's devices, with the folding stage extracted from its
@@ -117,16 +117,16 @@ layout where it says so and the others from their schematics.
    * - SNDR, 4.375 MHz at -0.5 dBFS, 64 points (dB)
      - at least 32
      - 36.01
-     - 35.41
-     - 35.60
+     - 35.95
+     - 35.13
      - transistors, extracted folding stage, logic as XSPICE gates, seeded noise estimate
    * - SNDR as above at ss, 1.62 V and 85 C, with the high resistors and
-       capacitors of ss_cold (dB)
+       capacitors of ss_cold, worst of sixteen input phases (dB)
      - at least 32
      -
-     - 34.57
+     - 32.48
      -
-     - as for SNDR
+     - as for SNDR, ``make -j 8 conversion-phases`` at commit 48d11dc
    * - Code error over the staircase (LSB)
      - at most 1
      - 0
@@ -135,9 +135,9 @@ layout where it says so and the others from their schematics.
      - transistors, extracted folding stage, logic as XSPICE gates
    * - DNL, 16384-sample sine histogram (LSB)
      - at most 0.5
-     - 0.27
-     - 0.20
-     - 0.26
+     - 0.21
+     - 0.17
+     - 0.24
      - model, nominal devices, parameters from block runs at the corner
    * - Missing codes
      - 0
@@ -147,13 +147,13 @@ layout where it says so and the others from their schematics.
      - model, as for DNL
    * - Offset of the centre crossing, sigma of 30 seeds (mV)
      - at most 4.7
-     - 3.49
+     - 4.59
      -
      -
      - transistors, extracted folding stage, other blocks from their schematics
    * - Active current at 40 MS/s, vdd and reft (uA)
      - at most 1000
-     - 777.2
+     - 854.1
      -
      -
      - transistors with the logic cells, extracted folding stage
@@ -177,22 +177,22 @@ layout where it says so and the others from their schematics.
      - transistors with the logic cells, extracted folding stage
    * - Bias start-up to 99 % of the tail current (ns)
      - at most 200
-     - 97.6
-     - 82.1
-     - 54.1
+     - 103.1
+     - 89.3
+     - 59.5
      - bias schematic with every tail as load
    * - Model SNDR against transistor SNDR (dB)
      - at most 1.5
+     - 1.16
      - 1.28
-     - 0.90
-     - 0.77
+     - 1.29
      - model and transistors on the same record; ss_cold and ff_hot are
        printed only
    * - Near-Nyquist SNDR, 4096 points, stretch (dB)
      - at least 30
-     - 36.28
-     - 35.97
-     - 34.76
+     - 36.43
+     - 36.62
+     - 34.73
      - model
    * - Power-down current at 85 C, stretch (uA)
      - at most 2
@@ -232,18 +232,23 @@ layout where it says so and the others from their schematics.
      - routed logic, OpenROAD
    * - Worst DC crossing error of the folding stage (LSB)
      - at most 0.5
-     - 0.22
-     - 0.25
-     - 0.33
+     - 0.20
+     - 0.23
+     - 0.32
      - extracted folding stage with ideal taps
 
 Every row is met but the power-down stretch goal. The SNDR record carries
-a seeded input-referred noise source of 0.89 mV, an estimate from
+a seeded input-referred noise source of 0.99 mV, an estimate from
 ``.noise``, because transistor devices are silent in a transient run. The
-wake row is the worse of en rising (about 381 ns at every corner) and a
-supply ramp with en high. The staircase at ff_hot reads code 15 where it
-expects 16, at a fold boundary. The centre-crossing offset has a folder
-part of 2.96 mV and a comparator part of 2.31 mV over the 30 seeds.
+sign-off runs the record at ss, 1.62 V and 85 C at two phases of the input,
+which read 34.97 dB and 33.64 dB (rows sndr_slow_hot and
+sndr_slow_hot_phase). The wake row is the worse of en rising and a
+supply ramp with en high, whose six runs read 340.6 to 417.9 ns. The
+staircase at ff_hot reads codes 5, 15 and 58 where it expects 4, 16 and
+59. The centre-crossing offset has a folder part of 3.17 mV and a
+comparator part of 2.46 mV over the 30 seeds, which add in quadrature to
+4.01 mV, so the 4.59 mV of this draw sits near the limit because the two
+parts add rather than cancel.
 
 The project adds rows of its own for the blocks, on the same run:
 
@@ -264,9 +269,9 @@ The project adds rows of its own for the blocks, on the same run:
      - sample-and-hold schematic
    * - Hold error 1 ns into the hold (LSB)
      - at most 0.25
-     - 0.024
+     - 0.029
      - 0.041
-     - 0.037
+     - 0.030
      - sample-and-hold schematic, extracted folding stage as load
    * - Drop across a ladder power-down switch (mV)
      - at most 3.75
@@ -276,9 +281,9 @@ The project adds rows of its own for the blocks, on the same run:
      - ladder schematic
    * - Spread of the settled shares at the strobe (%)
      - at most 15
-     - 6.94
-     - 9.51
-     - 4.95
+     - 3.34
+     - 4.39
+     - 2.73
      - model bench's block transient, extracted folding stage
    * - Wrong comparator decisions at 1 mV and 20 mV
      - 0
@@ -328,14 +333,19 @@ Using the macro
   (``vd``) with clk and en, and reads its parameters from the file named by
   ``+model_params=``, in the form that the model bench writes at each
   corner (``model_params.txt`` in its run folder). Without one it is ideal.
-  Its SNDR on the 4.375 MHz record reads 1.28 dB above that of the
+  Its SNDR on the 4.375 MHz record reads 1.16 dB above that of the
   transistors at tt.
 
 Known limits
 ------------
 
-* At the crossed corners fs, 1.98 V, 85 C and ss, 1.62 V, 85 C with
-  typical resistors and capacitors, the folding stage's worst DC crossing
-  error is 0.534 and 0.510 LSB against 0.5, at the end folds.
+* The SNDR at ss, 1.62 V and 85 C depends on where the samples fall on
+  the sine. Over sixteen phases across one 5.625 degree step of the input
+  the records read 32.48 to 35.47 dB, the worst at 28.59 degrees
+  (``make -j 8 conversion-phases`` at commit 48d11dc).
+* At the crossed corner fs, 1.98 V, 85 C with typical resistors and
+  capacitors, the folding stage's worst DC crossing error is 0.508 LSB
+  against 0.5, at the end folds, and 0.484 LSB at ss, 1.62 V, 85 C (the
+  folding_stage bench on the layout of commit efabda9).
 * The power-down current at ff_hot is 2.85 uA against the 2 uA stretch
   goal.

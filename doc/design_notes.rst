@@ -276,11 +276,11 @@ nineteen comparators count 646 of them) and 1115 in the 88 kit cells of the
 logic. The drawn folding stage measures 613 um by 150 um.
 
 The times below are the wall time of each run in the whole ``make check``
-run of commit 597f380 on a clean clone with an empty HOME, taken from the
+run of commit 33cf86e on a clean clone with an empty HOME, taken from the
 times of each run's files. Eight single-threaded runs shared eight cores,
-so each is close to that run's CPU time, and their sum, 113.4 minutes,
-matches the run's CPU time. A bench's minutes in the configuration stay at
-three times its longest run or more.
+so each is close to that run's CPU time, and their sum, about 249 minutes,
+is close to the run's CPU time. A bench's minutes in the configuration stay
+at three times its longest run or more.
 
 .. list-table::
    :header-rows: 1
@@ -293,73 +293,79 @@ three times its longest run or more.
      - All runs
    * - conversion (74 clocks, XSPICE logic), with the model
      - 4
-     - 7.4 min
-     - 7.4 min, and 6.8 min at 85 C
-     - 7.6 min
-     - 29.2 min
+     - 14.1 min
+     - 15.2 min, and 16.0 min at 85 C
+     - 15.7 min
+     - 61.0 min
+   * - conversion_phase (the same record at 28.8 degrees, no model)
+     - 1
+     -
+     - 13.0 min at 85 C
+     -
+     - 13.0 min
    * - wake (en case of 20 clocks, supply ramp of 23)
      - 3
-     - 7.5 min
-     - 7.3 min
-     - 6.6 min
-     - 21.3 min
+     - 16.0 min
+     - 15.8 min
+     - 15.5 min
+     - 47.3 min
    * - offset (three DC points and nine bisection steps)
      - 30
-     - 0.3 to 0.9 min each
+     - 0.8 to 2.5 min each
      -
      -
-     - 15.8 min
+     - 37.8 min
    * - codes (45 clocks, XSPICE logic)
      - 3
-     - 3.4 min
-     - 3.4 min
-     - 3.1 min
-     - 9.8 min
-   * - model under the planted ladder fault, and its build
-     - 3
-     -
-     -
-     -
-     - 9.7 min
-   * - model (DC sweep, 260 ns transient, two Icarus records)
-     - 3
-     - 1.8 min
-     - 1.9 min
-     - 1.9 min
-     - 5.7 min
+     - 7.2 min
+     - 7.3 min
+     - 7.5 min
+     - 22.1 min
    * - stuck_bias (18 clocks, XSPICE logic)
      - 3
-     - 1.8 min
-     - 1.6 min
-     - 1.7 min
-     - 5.1 min
+     - 4.4 min
+     - 4.2 min
+     - 4.1 min
+     - 12.7 min
+   * - model (DC sweep, 260 ns transient, two Icarus records)
+     - 3
+     - 3.4 min
+     - 3.6 min
+     - 4.4 min
+     - 11.4 min
    * - active (28 clocks)
      - 1
-     - 5.0 min
+     - 11.3 min
      -
      -
-     - 5.0 min
-   * - powerdown under the planted ladder enable fault, and its build
-     - 6
+     - 11.3 min
+   * - model under the planted ladder fault, and its build
+     - 1
      -
      -
      -
-     - 4.6 min
+     - 6.9 min
    * - powerdown (300 ns, two supplies at 85 C)
      - 6
-     - 0.5 min each
+     - 0.6 to 1.1 min each
      -
      -
-     - 2.8 min
+     - 5.8 min
+   * - powerdown under the planted ladder enable fault, and its build
+     - 1
+     -
+     -
+     -
+     - 3.2 min
    * - bias, comparator, hold, sample_hold, reference_ladder
      - 3 each
-     - 0.7 min or less
+     - 2.5 min or less
      -
      -
-     - 4.2 min
+     - 14.7 min
    * - logic (Icarus), and under the planted encoder fault
      - 1 and 1
-     - 2 s and 2 s
+     - under 0.1 min
      -
      -
      - 0.1 min
@@ -368,21 +374,24 @@ three times its longest run or more.
      -
      -
      -
-     - 1.1 min
+     - 1.9 min
 
-The whole run took 22 min 7 s of wall time and 113.3 CPU-minutes
-(``/usr/bin/time`` on ``.ci/run``, 6698 s user and 99 s system), and its
-longest run, the conversion at ff_hot with its model, took 7.6 minutes
-against 20. No CPU ratio to an earlier run was set for this change. The
-whole run of commit 8ff66ee on the same machine took 42 min 35 s and 210.6
+The whole run took 44 min 51 s of wall time and 259.2 CPU-minutes
+(``/usr/bin/time`` on ``.ci/run``, 15413 s user and 140 s system), and
+its longest runs, the conversion at ss, 1.62 V and 85 C with its model and
+the wake at tt, took 16.0 minutes against 20. No CPU ratio to an earlier
+run was set for this change. The same benches took about twice as long as
+in the run of commit 597f380 on the machine of that run (the tt conversion
+14.1 against 7.4 minutes, the codes at tt 7.2 against 3.4), so this
+machine is about half as fast, and the conversion_phase bench adds one run
+of 13.0 minutes. On two cores of a machine this slow the run would take
+about 130 minutes, over the 120 minutes of CI. The whole run of commit
+597f380 took 22 min 7 s and 113.3 CPU-minutes, and that of commit 66bfc58
+24 min 24 s and 124.5 CPU-minutes, on the faster machine. The whole run of
+commit 8ff66ee took 42 min 35 s and 210.6
 CPU-minutes (12511 s user and 125 s system), with 47.7 minutes in the
 conversion runs and 31.8 in the offset runs. No other simulation ran on
-the machine during the run of commit 597f380, and whether others shared it
-during the earlier run is not recorded. Why the same benches took about
-half the time was not analysed. The whole run of commit 66bfc58, whose
-changes after commit 597f380 touch only documents, comments, plots and the
-pending row's text, read the same figures in 24 min 24 s of wall time and
-124.5 CPU-minutes (7370 s user and 102 s system).
+the machine during the run of commit 33cf86e.
 
 The flow bench only reads the reports of ``make flow``, which took 2 min
 38 s of wall time and 2.6 CPU-minutes on one thread (``time make flow`` at
@@ -1111,6 +1120,17 @@ Centre-crossing offset
       The same seeds read 3.72 mV with pairs of 45 um2 at W/L 23 and
       3.24 mV with pairs of 50 um2 at W/L 26, so over these seeds the
       figure does not follow the pair area alone.
+   8. Tail lines at 8.9 uA with tails of 7.5 um by 7.5 um and loads a
+      fifth shorter (Design failures, Phase of the slow-hot record):
+      4.59 mV over the 30 seeds, with a folder part of 3.17 mV and a
+      comparator part of 2.46 mV, whose sum in quadrature is 4.01 mV (the
+      whole run of commit 33cf86e). The row is met, but on this draw the
+      two parts add where they cancelled in part before. The loaded gain
+      at S0 fell from 0.50 to 0.45, because the loads were shortened for a
+      quarter more current and the lines carry a sixth more, which raises
+      the comparator part. Loads of about nine tenths of the old length
+      would restore the gain, and were swept only with the wider tails of
+      attempt 5 of that note.
 
 End-fold codes
    After the comparator pair and the folder loads were widened (offset

@@ -26,30 +26,30 @@ A transmission-gate sample-and-hold drives the gates of a base-4 folding stage d
 
 ## Results
 
-Every figure below comes from the whole `make check` run of commit 597f380 on a clean clone with an empty HOME (`signoff run signoff/blendfold.toml`). The folding stage is simulated from its extracted layout in every whole-converter bench, in the offset bench and in the model bench's block runs, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The datasheet (`doc/datasheet.rst`) lists every row with its source.
+Every figure below comes from the whole `make check` run of commit 33cf86e on a clean clone with an empty HOME (`signoff run signoff/blendfold.toml`), except the worst SNDR of the sixteen input phases at ss, 1.62 V and 85 C, which comes from `make -j 8 conversion-phases` at commit 48d11dc. The folding stage is simulated from its extracted layout in every whole-converter bench, in the offset bench and in the model bench's block runs, and the other blocks from their schematics, with the kit's models. The active, power-down and wake benches run the logic's kit cells as transistors. The SNDR, staircase and stuck-bias benches run the same synthesised cells as XSPICE gates, each input loaded with the cells' pin capacitance, and start converting with the bias at its operating point. The datasheet (`doc/datasheet.rst`) lists every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 36.01 | 35.41 | 35.60 | transistors | met |
-| SNDR at ss, 1.62 V and 85 C, with the high resistors and capacitors of ss_cold (dB) | at least 32 | | 34.57 | | transistors | met |
+| SNDR, 4.375 MHz, 64 points (dB) | at least 32 | 36.01 | 35.95 | 35.13 | transistors | met |
+| SNDR at ss, 1.62 V and 85 C, with the high resistors and capacitors of ss_cold, worst of sixteen input phases (dB) | at least 32 | | 32.48 | | transistors | met (34.97 and 33.64 dB on the two records of the sign-off) |
 | Code error over the staircase (LSB) | at most 1 | 0 | 0 | 1 | transistors | met |
-| DNL, sine histogram (LSB) | at most 0.5 | 0.27 | 0.20 | 0.26 | model | met |
+| DNL, sine histogram (LSB) | at most 0.5 | 0.21 | 0.17 | 0.24 | model | met |
 | Missing codes | 0 | 0 | 0 | 0 | model | met |
-| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 3.49 | | | transistors | met |
-| Active current at 40 MS/s (uA) | at most 1000 | 777.2 | | | transistors | met |
+| Offset of the centre crossing, sigma of 30 seeds (mV) | at most 4.7 | 4.59 | | | transistors | met |
+| Active current at 40 MS/s (uA) | at most 1000 | 854.1 | | | transistors | met |
 | Power-down current at 85 C, worse of 1.62 V and 1.98 V (uA) | at most 10 | 0.30 | 0.037 | 2.85 | transistors | met (the 2 uA stretch goal is missed at ff_hot) |
 | Wake, en rising to ready (ns) | at most 500 | 391.2 | 417.9 | 380.3 | transistors | met (worse of en rising and a supply ramp with en high) |
 | First code after ready against the settled code (LSB) | at most 1 | 0 | 0 | 0 | transistors | met |
-| Bias start-up to 99 % of the tail current (ns) | at most 200 | 97.6 | 82.1 | 54.1 | bias schematic | met |
-| Model SNDR against transistor SNDR (dB) | at most 1.5 | 1.28 | 0.90 | 0.77 | model and transistors | met (ss_cold and ff_hot are printed only) |
-| Near-Nyquist SNDR, 4096 points, stretch (dB) | at least 30 | 36.28 | 35.97 | 34.76 | model | met |
+| Bias start-up to 99 % of the tail current (ns) | at most 200 | 103.1 | 89.3 | 59.5 | bias schematic | met |
+| Model SNDR against transistor SNDR (dB) | at most 1.5 | 1.16 | 1.28 | 1.29 | model and transistors | met (ss_cold and ff_hot are printed only) |
+| Near-Nyquist SNDR, 4096 points, stretch (dB) | at least 30 | 36.43 | 36.62 | 34.73 | model | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
 | Setup and hold slack at the slow and fast corners (ns) | at least 0 | 0.875, 0.127 | | | routed logic | met |
 | Detailed-route violations | 0 | 0 | | | routed logic | met |
 
-The offset's folder and comparator parts are 2.96 mV and 2.31 mV over the 30 seeds, which add in quadrature to 3.75 mV. The staircase at ff_hot reads code 15 where it expects 16, at a fold boundary. The whole run took 22 min 7 s of wall time and 113.3 CPU-minutes on eight cores, and all three planted faults of `signoff/blendfold.toml` and the layout fault of `signoff/folding_stage.toml` were caught.
+The offset's folder and comparator parts are 3.17 mV and 2.46 mV over the 30 seeds, which add in quadrature to 4.01 mV, so the 4.59 mV of this draw sits near the limit because the two parts add rather than cancel. The staircase at ff_hot reads codes 5, 15 and 58 where it expects 4, 16 and 59. The whole run took 44 min 51 s of wall time and 259.2 CPU-minutes on eight cores, and all three planted faults of `signoff/blendfold.toml` and the layout fault of `signoff/folding_stage.toml` were caught.
 
-The SNDR record carries a seeded input-referred noise source of 0.89 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the model's parameters, the CPU time of each bench and each design failure with its cause and fix.
+The SNDR record carries a seeded input-referred noise source of 0.99 mV, an estimate from `.noise` on the extracted folding stage, the hold capacitors' kT/C and the comparators' own noise, because transient devices are silent in ngspice. Rows that are missed stand in `signoff/pending` with their figures. The design notes keep the sizing runs, the model's parameters, the CPU time of each bench and each design failure with its cause and fix.
 
 ## Folding stage layout
 
@@ -57,7 +57,7 @@ The folding stage is drawn by a short Magic script, `layout/folding_stage.tcl`, 
 
 ![Folding stage layout](doc/folding_stage_layout.png)
 
-`signoff/folding_stage.toml` signs the drawn core off on its own: DRC, LVS against the schematic less its estimated wire loads, the extraction, and the worst DC crossing error of the sixteen fine signals against ideal taps (at most 0.5 LSB, 0.22, 0.25 and 0.33 LSB at tt, ss_cold and ff_hot in the same run). `make layout-picture` redraws the picture, with a Python that has the klayout module.
+`signoff/folding_stage.toml` signs the drawn core off on its own: DRC, LVS against the schematic less its estimated wire loads, the extraction, and the worst DC crossing error of the sixteen fine signals against ideal taps (at most 0.5 LSB, 0.20, 0.23 and 0.32 LSB at tt, ss_cold and ff_hot in the same run). `make layout-picture` redraws the picture, with a Python that has the klayout module.
 
 ## Using the project
 
