@@ -73,7 +73,7 @@ Convert a 19.375 MHz sine (31 periods in 64 samples) on the transistors and on t
 
     make conversion-nyquist
 
-Convert at ss, 1.62 V and 85 C with the high resistors and capacitors, with the samples moved across one 5.625 degree step of the input in sixteenths, and print the worst of the sixteen records. Its sixteen runs take about 8 CPU-minutes each, so give it the cores:
+Convert at ss, 1.62 V and 85 C with the high resistors and capacitors at sixteen phases across one 5.625 degree step of the input, and print the worst record. Each of the sixteen runs takes about 10 CPU-minutes, so give it the cores:
 
     make -j 8 conversion-phases
 
