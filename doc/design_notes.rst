@@ -1262,15 +1262,16 @@ Phase of the slow-hot record
    common source is discharged by its tail alone.
 
    Each attempt ran the same seventeen records on a scratch tree, eight
-   runs side by side.
+   runs side by side, with the deck's earlier noise source of 0.89 mV. The
+   scratch trees and their runs are not kept in the repository.
 
    #. Tail lines at 8.9 uA at tt instead of 7.7 uA (mirror fingers of
       1.75 um in place of 1.4 um), tails of 7.5 um by 7.5 um for the same
       current density, and loads, strings and Rc a fifth shorter:
-      32.48 to 35.62 dB, mean 34.12 dB. The probe read strays of up to
-      2.2 mV, shares of 0.88 to 0.94 and a movement of 0.15 LSB after the
-      step, and the active current at tt rose from 777 to 854 uA. This is
-      the design.
+      32.48 to 35.62 dB, mean 34.12 dB. The probe, with 10 uA ideal
+      tails, read strays of up to 2.2 mV, shares of 0.88 to 0.94 and a
+      movement of 0.15 LSB after the step, and the active current at tt
+      rose from 777 to 854 uA. This is the design.
    #. Tail lines at 11.5 uA (three fingers of 1.4 um), tails of 9 um and
       loads of two thirds: 1014.7 uA at tt against 1000 uA, so the
       attempt was dropped and its sweep stopped.
@@ -1300,6 +1301,14 @@ Phase of the slow-hot record
    at 28.59 degrees, and the sndr_slow_hot_phase row holds the record at
    28.8 degrees. The sixteen runs took about 8.5 minutes each, eight side
    by side.
+
+Sort of the phase sweep
+   The first ``make conversion-phases`` sorted its summary on the word
+   before the SNDR instead of the SNDR, so the run of commit 48d11dc
+   printed its first phase in order, 24.73 degrees at 34.03 dB, as the
+   worst. The worst, 32.48 dB at 28.59 degrees, was read from the sixteen
+   logs. The summary now sorts on the figure (commit 33cf86e), and that
+   form of the sort was tried on the same lines by hand.
 
 Model transient operating point
    The model bench's block transient found no operating point at ss,
